@@ -4,16 +4,34 @@ CORNER ?= tt
 BENCHES := channel dc thd ac idle startup noise stb_fvf stb_tia stb_q
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup main tcltest test crossings
+.PHONY: all setup layout png main tcltest test crossings
 
 all: main
 
 setup:
 	@sh scripts/setup.sh
 
+# LAYOUT
+# The drawn transconductor core, from its Magic script.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+
+layout: setup build/layout/gm_core.gds
+
+build/layout/gm_core.gds: layout/gm_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) layout/gm_core.tcl < /dev/null > build/layout/gm_core.log 2>&1 || { cat build/layout/gm_core.log; exit 1; }
+	@grep '^layout:' build/layout/gm_core.log
+	@test -s $@
+
+png: build/layout/gm_core.gds
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/gm_core.gds doc/gm_core_layout.png
+
 # MAIN JOB
 # The whole channel at one corner, every bench in turn.
-main: setup
+main: setup layout
 	@for bench in $(BENCHES); do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
@@ -22,7 +40,7 @@ main: setup
 tcltest: setup
 	tclsh tests/run.tcl
 
-test: tcltest
+test: tcltest layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \

@@ -7,18 +7,16 @@ vin src_p mid dc 0
 set wr_singlescale
 set wr_vecnames
 
-* BIAS OUTPUTS AND QUIESCENT CURRENTS OF THE CELLS
+* BIAS OUTPUTS AND QUIESCENT CURRENT OF THE REPLICA
+* P and N are read through Q, their replica, because the drawn core is probed
+* by its nets only.
 save @m.xdut.xbias.xm11.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xbias.xm13.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xgm.xp.xm3.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xgm.xn.xm3.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xgm.xq.xm3.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xquiescent.xq.xm3a.msky130_fd_pr__pfet_01v8[id] @m.xdut.xquiescent.xq.xm3b.msky130_fd_pr__pfet_01v8[id]
 tran 0.5u 1.4m 0 2u
 let ib_core = @m.xdut.xbias.xm11.msky130_fd_pr__pfet_01v8[id]
 let ib_tia = @m.xdut.xbias.xm13.msky130_fd_pr__pfet_01v8[id]
-let i3_p = @m.xdut.xgm.xp.xm3.msky130_fd_pr__pfet_01v8[id]
-let i3_n = @m.xdut.xgm.xn.xm3.msky130_fd_pr__pfet_01v8[id]
-let i3_q = @m.xdut.xgm.xq.xm3.msky130_fd_pr__pfet_01v8[id]
-wrdata startup.dat ib_core ib_tia i3_p i3_n i3_q
+let i3_q = @m.xdut.xquiescent.xq.xm3a.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xquiescent.xq.xm3b.msky130_fd_pr__pfet_01v8[id]
+wrdata startup.dat ib_core ib_tia i3_q
 .endc
 .end

@@ -20,6 +20,12 @@ if ! command -v signoff >/dev/null 2>&1; then
     echo "setup: the signoff command is not installed; it is the project's sign-off tool and is not a package" >&2
     exit 1
 fi
+for tool in magic netgen; do
+    if ! command -v $tool >/dev/null 2>&1; then
+        echo "setup: $tool is not installed; the layout and its sign-off need it" >&2
+        exit 1
+    fi
+done
 if [ ! -d "${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined" ]; then
     echo "setup: the sky130A kit is not under ${PDK_ROOT:-/opt/pdk}" >&2
     exit 1

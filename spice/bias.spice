@@ -10,11 +10,11 @@ XM3 vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=2
 XM4 vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * DEGENERATION, 25 KOHM
-XR1 vr r1 vss sky130_fd_pr__res_high_po w=1.41 l=20.5 $ five units set 2 uA a branch at tt
-XR2 r1 r2 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-XR3 r2 r3 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-XR4 r3 r4 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-XR5 r4 vss vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+XR1 vr r1 vss sky130_fd_pr__res_high_po_1p41 l=20.5 $ five units set 2 uA a branch at tt
+XR2 r1 r2 vss sky130_fd_pr__res_high_po_1p41 l=20.5
+XR3 r2 r3 vss sky130_fd_pr__res_high_po_1p41 l=20.5
+XR4 r3 r4 vss sky130_fd_pr__res_high_po_1p41 l=20.5
+XR5 r4 vss vss sky130_fd_pr__res_high_po_1p41 l=20.5
 
 * CASCODE BIAS
 * At the cold corners vc bottoms out near vss and XM6 leaves saturation. That

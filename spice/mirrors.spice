@@ -1,38 +1,51 @@
 .subckt mirrors vdd vss inp inm d_p g_p d_n g_n vcp sum
 
+* The copies are meant to be 1.8 % stronger than the cell devices, which trims
+* out the follower slope (0.988, from M2 output conductance) and keeps the
+* quiescent currents cancelled. A copy of M3 has 57 units of 21.43 um against
+* the cell's 56, the 57th a single centre finger. A copy of M1 keeps the cell's
+* 20 um fingers and is 3.89 um long against 4.00 um, because the current of
+* this device goes as about L^-0.6 near 4 um. Devices are split
+* into halves A and B, with per-finger junction geometry and shared inner
+* diffusions.
+
 * CELL N, DIRECT COPIES
-* The four copies of M1 and M3 are 1.8 % wider than the cell devices. This trims out the
-* follower slope (0.988, from M2 output conductance) and keeps the quiescent currents cancelled.
-XMN3 n3 d_n vdd vdd sky130_fd_pr__pfet_01v8 w=1222 l=0.18 nf=4 ad=177.19 as=265.785 pd=1223.16 ps=1834.74   ; copy of M3 of N; 1.8 % wide
-XMN3C sum vcp n3 vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 ad=87 as=87 pd=600.58 ps=600.58   ; same cascode as M3C, so n3 sits at s3
-XMN1 n1 g_n vss vss sky130_fd_pr__nfet_01v8_lvt w=122.2 l=4 ad=35.438 as=35.438 pd=244.98 ps=244.98   ; copy of M1 of N; 1.8 % wide
-XMN1C sum inm n1 n1 sky130_fd_pr__nfet_01v8_lvt w=360 l=2 ad=104.4 as=104.4 pd=720.58 ps=720.58   ; 3x the follower, holds n1 at a_n
+XMN3A n3 d_n vdd vdd sky130_fd_pr__pfet_01v8 w=600.04 l=0.18 nf=28 ad=87.0058 as=93.2205 pd=608.16 ps=651.6   ; copy of M3 of N
+XMN3B n3 d_n vdd vdd sky130_fd_pr__pfet_01v8 w=600.04 l=0.18 nf=28 ad=87.0058 as=93.2205 pd=608.16 ps=651.6
+XMN3M n3 d_n vdd vdd sky130_fd_pr__pfet_01v8 w=21.43 l=0.18 nf=1 ad=6.2147 as=6.2147 pd=43.44 ps=43.44   ; trim unit at the centre
+XMN3CA sum vcp n3 vdd sky130_fd_pr__pfet_01v8 w=150.01 l=0.5 nf=7 ad=24.8588 as=24.8588 pd=173.76 ps=173.76   ; same cascode as M3C, so n3 sits at s3
+XMN3CB sum vcp n3 vdd sky130_fd_pr__pfet_01v8 w=150.01 l=0.5 nf=7 ad=24.8588 as=24.8588 pd=173.76 ps=173.76
+XMN1A n1 g_n vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=3.89 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16   ; copy of M1 of N, trimmed by length
+XMN1B n1 g_n vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=3.89 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16
+XMN1CA sum inm n1 n1 sky130_fd_pr__nfet_01v8_lvt w=180 l=2 nf=9 ad=29 as=29 pd=202.9 ps=202.9   ; 3x the follower in an isolated p-well, holds n1 at a_n
+XMN1CB sum inm n1 n1 sky130_fd_pr__nfet_01v8_lvt w=180 l=2 nf=9 ad=29 as=29 pd=202.9 ps=202.9
 
 * CELL P, M1 COPY INTO PMOS FLIP
-XMP1 p1 g_p vss vss sky130_fd_pr__nfet_01v8_lvt w=122.2 l=4 ad=35.438 as=35.438 pd=244.98 ps=244.98   ; copy of M1 of P; 1.8 % wide
-XMP1C x inp p1 p1 sky130_fd_pr__nfet_01v8_lvt w=360 l=2 ad=104.4 as=104.4 pd=720.58 ps=720.58   ; 3x the follower, holds p1 at a_p
-XMFI f1 x vdd vdd sky130_fd_pr__pfet_01v8 w=1200 l=0.18 nf=4 ad=174 as=261 pd=1201.16 ps=1801.74   ; short L keeps x high enough for XMP1C
-XMFIC x vcp f1 vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 ad=87 as=87 pd=600.58 ps=600.58
-XMFO f2 x vdd vdd sky130_fd_pr__pfet_01v8 w=1200 l=0.18 nf=4 ad=174 as=261 pd=1201.16 ps=1801.74   ; 216 um2 pair for 1.2 % matching
-XMFOC sum vcp f2 vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 ad=87 as=87 pd=600.58 ps=600.58   ; f2 follows f1 whatever the sum voltage
+XMP1A p1 g_p vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=3.89 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16   ; copy of M1 of P, trimmed by length
+XMP1B p1 g_p vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=3.89 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16
+XMP1CA x inp p1 p1 sky130_fd_pr__nfet_01v8_lvt w=180 l=2 nf=9 ad=29 as=29 pd=202.9 ps=202.9   ; 3x the follower in an isolated p-well, holds p1 at a_p
+XMP1CB x inp p1 p1 sky130_fd_pr__nfet_01v8_lvt w=180 l=2 nf=9 ad=29 as=29 pd=202.9 ps=202.9
+XMFIA f1 x vdd vdd sky130_fd_pr__pfet_01v8 w=600.04 l=0.18 nf=28 ad=87.0058 as=93.2205 pd=608.16 ps=651.6   ; short L keeps x high enough for XMP1C
+XMFIB f1 x vdd vdd sky130_fd_pr__pfet_01v8 w=600.04 l=0.18 nf=28 ad=87.0058 as=93.2205 pd=608.16 ps=651.6
+XMFICA x vcp f1 vdd sky130_fd_pr__pfet_01v8 w=150.01 l=0.5 nf=7 ad=24.8588 as=24.8588 pd=173.76 ps=173.76
+XMFICB x vcp f1 vdd sky130_fd_pr__pfet_01v8 w=150.01 l=0.5 nf=7 ad=24.8588 as=24.8588 pd=173.76 ps=173.76
+XMFOA f2 x vdd vdd sky130_fd_pr__pfet_01v8 w=600.04 l=0.18 nf=28 ad=87.0058 as=93.2205 pd=608.16 ps=651.6   ; 216 um2 pair for 1.2 % matching
+XMFOB f2 x vdd vdd sky130_fd_pr__pfet_01v8 w=600.04 l=0.18 nf=28 ad=87.0058 as=93.2205 pd=608.16 ps=651.6
+XMFOCA sum vcp f2 vdd sky130_fd_pr__pfet_01v8 w=150.01 l=0.5 nf=7 ad=24.8588 as=24.8588 pd=173.76 ps=173.76   ; f2 follows f1 whatever the sum voltage
+XMFOCB sum vcp f2 vdd sky130_fd_pr__pfet_01v8 w=150.01 l=0.5 nf=7 ad=24.8588 as=24.8588 pd=173.76 ps=173.76
 
 * CELL P, M3 COPY INTO NMOS FLIP
-XMP3 p3 d_p vdd vdd sky130_fd_pr__pfet_01v8 w=1222 l=0.18 nf=4 ad=177.19 as=265.785 pd=1223.16 ps=1834.74   ; copy of M3 of P; 1.8 % wide
-XMP3C y vcp p3 vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 ad=87 as=87 pd=600.58 ps=600.58
-XMNCI y y y2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58   ; diode stack sets the output cascode gate
-XMNFI y2 y2 vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58   ; 128 um2; W/L 8 keeps y low enough for the PMOS cascode
-XMNFO y3 y2 vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMNCO sum y y3 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58   ; holds y3 at y2
-
-* WIRING
-Cw_n3 n3 vss 10f
-Cw_n1 n1 vss 10f
-Cw_p1 p1 vss 10f
-Cw_x x vss 20f   ; flip mirror gates
-Cw_f1 f1 vss 10f
-Cw_f2 f2 vss 10f
-Cw_p3 p3 vss 10f
-Cw_y y vss 10f
-Cw_y2 y2 vss 10f
-Cw_y3 y3 vss 10f
+XMP3A p3 d_p vdd vdd sky130_fd_pr__pfet_01v8 w=600.04 l=0.18 nf=28 ad=87.0058 as=93.2205 pd=608.16 ps=651.6   ; copy of M3 of P
+XMP3B p3 d_p vdd vdd sky130_fd_pr__pfet_01v8 w=600.04 l=0.18 nf=28 ad=87.0058 as=93.2205 pd=608.16 ps=651.6
+XMP3M p3 d_p vdd vdd sky130_fd_pr__pfet_01v8 w=21.43 l=0.18 nf=1 ad=6.2147 as=6.2147 pd=43.44 ps=43.44   ; trim unit at the centre
+XMP3CA y vcp p3 vdd sky130_fd_pr__pfet_01v8 w=150.01 l=0.5 nf=7 ad=24.8588 as=24.8588 pd=173.76 ps=173.76
+XMP3CB y vcp p3 vdd sky130_fd_pr__pfet_01v8 w=150.01 l=0.5 nf=7 ad=24.8588 as=24.8588 pd=173.76 ps=173.76
+XMNCIA y y y2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16   ; diode stack sets the output cascode gate
+XMNCIB y y y2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XMNFIA y2 y2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16   ; 128 um2 in all, W/L 8 keeps y low enough for the PMOS cascode
+XMNFIB y2 y2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMNFOA y3 y2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMNFOB y3 y2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMNCOA sum y y3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16   ; holds y3 at y2
+XMNCOB sum y y3 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 .ends mirrors

@@ -2,7 +2,8 @@
 
 * BLOCKS
 xbias vdd vss ib_core ib_tia bias
-xgm vdd vss inp inm vref sum ib_core gm_core
+xquiescent vdd vss vref ib_core vbp vbq vqn vcp quiescent
+xgm vdd vss inp inm sum vbp vbq vqn vcp gm_core
 xtia vdd vss sum vref out ib_tia tia
 
 * WIRE LOADS
@@ -11,4 +12,8 @@ xtia vdd vss sum vref out ib_tia tia
 cw_sum sum vss 40f
 cw_ib_core ib_core vss 30f
 cw_ib_tia ib_tia vss 30f
+cw_vbp vbp vss 20f
+cw_vbq vbq vss 20f
+cw_vqn vqn vss 20f
+cw_vcp vcp vss 20f
 .ends

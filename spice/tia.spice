@@ -26,16 +26,16 @@ XMP out n1 vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.35 nf=20 ad=29 as=31.9 pd=2
 XMN out ib_tia vss vss sky130_fd_pr__nfet_01v8 w=70 l=1 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64 ; 14 fingers, about 57 uA class A sink, VDS 0.3 V at out 0.3 V
 
 * COMPENSATION
-XRZ n1 cz vss sky130_fd_pr__res_high_po w=1.41 l=20.5 ; 5 kOhm, above 1/gm of XMP at its lowest current
+XRZ n1 cz vss sky130_fd_pr__res_high_po_1p41 l=20.5 ; 5 kOhm, above 1/gm of XMP at its lowest current
 XCC cz out sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; about 10 pF, sets the loop crossover near 1.6 MHz
 
 * FEEDBACK
 * Rf is five separate unit resistors, 25 kOhm, to ratio with the four of gm_core
-XRF1 sum rf1 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRF2 rf1 rf2 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRF3 rf2 rf3 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRF4 rf3 rf4 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-XRF5 rf4 out vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+XRF1 sum rf1 vss sky130_fd_pr__res_high_po_1p41 l=20.5
+XRF2 rf1 rf2 vss sky130_fd_pr__res_high_po_1p41 l=20.5
+XRF3 rf2 rf3 vss sky130_fd_pr__res_high_po_1p41 l=20.5
+XRF4 rf3 rf4 vss sky130_fd_pr__res_high_po_1p41 l=20.5
+XRF5 rf4 out vss sky130_fd_pr__res_high_po_1p41 l=20.5
 XCF sum out sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; about 0.3 pF, zero against Rf and the sum capacitance
 
 * WIRE LOADS

@@ -1,26 +1,22 @@
 package require Tcl 8.6
 
 namespace eval netlist {
-    namespace export logical_lines parse flatten cut
+    namespace export logical_lines parse expand flatten cut terminals nets number scale width
 }
 
 # LOGICAL LINES
 # Joins '+' continuations, drops comments and lowercases, as ngspice does.
+# A ';' or '$' after white space starts a comment (ext2spice writes
+# '$ **FLOATING' behind some capacitors).
 proc netlist::logical_lines {text} {
     set lines {}
     foreach raw [split [string map {"\r" ""} $text] "\n"] {
         set line [string trim $raw]
-        if {$line eq "" || [string index $line 0] eq "*"} {
+        if {$line eq "" || [string index $line 0] in {* ;}} {
             continue
         }
-        foreach mark {" ;" "\t;" " $ " "\t$ "} {
-            set cut [string first $mark $line]
-            if {$cut >= 0} {
-                set line [string trimright [string range $line 0 [expr {$cut - 1}]]]
-            }
-        }
-        if {[string index $line 0] eq ";"} {
-            continue
+        if {[regexp -indices {\s[;$]} $line found]} {
+            set line [string trimright [string range $line 0 [lindex $found 0]]]
         }
         if {[string index $line 0] eq "+"} {
             if {[llength $lines] == 0} {
@@ -40,12 +36,16 @@ proc netlist::logical_lines {text} {
 
 # PARSE
 # Returns a dict with key subckts (name -> {ports body}) and key top (lines
-# outside every subcircuit).
+# outside every subcircuit). Options inside a subcircuit are global in
+# ngspice, so they move to the top.
 proc netlist::parse {text} {
     set subckts [dict create]
     set top {}
     set current ""
-    foreach line [logical_lines $text] {
+    set lines [logical_lines $text]
+    set count [llength $lines]
+    for {set index 0} {$index < $count} {incr index} {
+        set line [lindex $lines $index]
         set words [regexp -all -inline {\S+} $line]
         set first [lindex $words 0]
         if {$first eq ".subckt"} {
@@ -53,6 +53,9 @@ proc netlist::parse {text} {
                 error "netlist: nested .subckt $current"
             }
             set current [lindex $words 1]
+            if {$current eq ""} {
+                error "netlist: .subckt without a name"
+            }
             set ports {}
             foreach word [lrange $words 2 end] {
                 if {[string first = $word] >= 0 || $word eq "params:"} {
@@ -67,8 +70,23 @@ proc netlist::parse {text} {
             if {$current eq ""} {
                 error "netlist: .ends without .subckt"
             }
+            # A cell listed by two blocks comes twice; only copies that
+            # differ are an error.
+            if {[dict exists $subckts $current] && [dict get $subckts $current] ne [list $ports $body]} {
+                error "netlist: subcircuit $current is defined twice, differently"
+            }
             dict set subckts $current [list $ports $body]
             set current ""
+            continue
+        }
+        if {$first eq ".end"} {
+            if {$current ne "" || $index != $count - 1} {
+                error "netlist: .end before the end of the netlist"
+            }
+            continue
+        }
+        if {$first in {.option .options .opt}} {
+            lappend top $line
             continue
         }
         if {$current ne ""} {
@@ -84,6 +102,91 @@ proc netlist::parse {text} {
         error "netlist: subcircuit $current has no .ends"
     }
     return [dict create subckts $subckts top $top]
+}
+
+# NUMBERS
+# Reads a SPICE number with its scale suffix. Anything else fails, units
+# after the suffix included.
+proc netlist::number {text} {
+    set suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    set text [string tolower $text]
+    if {![regexp {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)([a-z]*)$} $text -> mantissa suffix]} {
+        error "netlist: '$text' is not a number"
+    }
+    if {$suffix eq ""} {
+        return [expr {double($mantissa)}]
+    }
+    if {![dict exists $suffixes $suffix]} {
+        error "netlist: '$text' has an unknown suffix"
+    }
+    return [expr {double($mantissa) * [dict get $suffixes $suffix]}]
+}
+
+# Value of key=value among words, or the default when it is absent.
+proc netlist::parameter {words key {default ""}} {
+    set found {}
+    foreach word $words {
+        if {[string match "$key=*" $word]} {
+            lappend found [string range $word [string length $key]+1 end]
+        }
+    }
+    if {[llength $found] > 1} {
+        error "netlist: $key is given twice: [join $words]"
+    }
+    if {[llength $found] == 0} {
+        return $default
+    }
+    return [lindex $found 0]
+}
+
+# Geometry unit in metres, from the netlist's .option scale. Without one it
+# is the kit's own (1 um, set by its model files).
+proc netlist::scale {flat} {
+    set scales {}
+    foreach line $flat {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] in {.option .options .opt}} {
+            set value [parameter [lrange $words 1 end] scale]
+            if {$value ne ""} {
+                lappend scales [number $value]
+            }
+        }
+    }
+    set scales [lsort -unique -real $scales]
+    if {[llength $scales] > 1} {
+        error "netlist: conflicting scale options ([join $scales {, }])"
+    }
+    if {[llength $scales] == 0} {
+        return 1e-6
+    }
+    return [lindex $scales 0]
+}
+
+# Drawn width of a device line in um, multiplied by m and mult. A bare w is
+# in units of the scale; a w with a suffix (20u) is taken in metres, as
+# writers that use suffixes mean it.
+proc netlist::width {words {scale 1e-6}} {
+    set value [parameter $words w]
+    if {$value eq ""} {
+        error "netlist: no w on [join $words]"
+    }
+    if {[regexp {[a-z]$} $value]} {
+        set width [expr {[number $value] / 1e-6}]
+    } else {
+        set width [expr {[number $value] * $scale / 1e-6}]
+    }
+    foreach key {m mult} {
+        set value [parameter $words $key 1]
+        set factor [number $value]
+        if {$factor <= 0 || $factor != round($factor)} {
+            error "netlist: $key=$value is not a whole count: [join $words]"
+        }
+        set width [expr {$width * $factor}]
+    }
+    if {$width <= 0} {
+        error "netlist: width $width is not positive: [join $words]"
+    }
+    return $width
 }
 
 # ELEMENT NODES
@@ -113,6 +216,43 @@ proc netlist::node_count {words} {
     }
 }
 
+# Checks the fields after the nodes of the elements whose form is fixed:
+# instances and MOS take a name and then only key=value, passives one value
+# and then only key=value. A stray word fails rather than reaching ngspice.
+proc netlist::check_fields {words count} {
+    set letter [string index [lindex $words 0] 0]
+    set rest [lrange $words [expr {$count + 1}] end]
+    switch -- $letter {
+        x - m {
+            if {$letter eq "m" && [llength $rest] == 0} {
+                error "netlist: MOS without a model: [join $words]"
+            }
+            set tail [lrange $rest 1 end]
+        }
+        r - c - l {
+            if {[llength $rest] == 0} {
+                error "netlist: no value: [join $words]"
+            }
+            set tail $rest
+            set first [lindex $rest 0]
+            if {[string first = $first] < 0} {
+                if {![regexp {^[\{'].*[\}']$} $first]} {
+                    number $first
+                }
+                set tail [lrange $rest 1 end]
+            }
+        }
+        default {
+            return
+        }
+    }
+    foreach word $tail {
+        if {![regexp {^[a-z_][a-z0-9_]*=\S+$} $word]} {
+            error "netlist: cannot read '$word' in: [join $words]"
+        }
+    }
+}
+
 proc netlist::map_node {node map prefix} {
     if {$node eq "0" || $node eq "gnd"} {
         return 0
@@ -129,14 +269,24 @@ proc netlist::map_node {node map prefix} {
 # FLATTEN
 # Expands every instance of a known subcircuit. Leaf devices keep their
 # hierarchical name (xdut.xgm.xp.xm2), so ngspice's own names stay the same.
-proc netlist::flatten {parsed {lines ""} {map ""} {prefix ""} {depth 0}} {
+# Returns a dict of the flat lines and the aliases: each port of an expanded
+# instance (xdut.xgm.xp.a) with the flat net that it joins.
+proc netlist::expand {parsed} {
+    set aliases [dict create]
+    set lines [expand_lines $parsed [dict get $parsed top] {} {} 0 aliases]
+    return [dict create lines $lines aliases $aliases]
+}
+
+proc netlist::flatten {parsed} {
+    return [dict get [expand $parsed] lines]
+}
+
+proc netlist::expand_lines {parsed lines map prefix depth aliasesName} {
+    upvar 1 $aliasesName aliases
     if {$depth > 20} {
         error "netlist: hierarchy deeper than 20 levels"
     }
     set subckts [dict get $parsed subckts]
-    if {$lines eq "" && $depth == 0} {
-        set lines [dict get $parsed top]
-    }
     set result {}
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
@@ -149,6 +299,7 @@ proc netlist::flatten {parsed {lines ""} {map ""} {prefix ""} {depth 0}} {
             continue
         }
         set count [node_count $words]
+        check_fields $words $count
         set nodes {}
         foreach node [lrange $words 1 $count] {
             lappend nodes [map_node $node $map $prefix]
@@ -173,14 +324,33 @@ proc netlist::flatten {parsed {lines ""} {map ""} {prefix ""} {depth 0}} {
             }
             set inner [dict create]
             foreach port $ports node $nodes {
+                if {[dict exists $inner $port]} {
+                    error "netlist: port $port appears twice on [lindex $rest 0]"
+                }
                 dict set inner $port $node
+                dict set aliases "$flatname.$port" $node
             }
-            lappend result {*}[flatten $parsed $body $inner $flatname [expr {$depth + 1}]]
+            lappend result {*}[expand_lines $parsed $body $inner $flatname [expr {$depth + 1}] aliases]
             continue
         }
         lappend result [join [list $flatname {*}$nodes {*}$rest]]
     }
     return $result
+}
+
+# Every node of the flat netlist, once.
+proc netlist::nets {flat} {
+    set found [dict create]
+    foreach line $flat {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string index [lindex $words 0] 0] eq "."} {
+            continue
+        }
+        foreach node [lrange $words 1 [node_count $words]] {
+            dict set found $node 1
+        }
+    }
+    return [dict keys $found]
 }
 
 # CUT

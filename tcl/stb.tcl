@@ -3,14 +3,22 @@ source [file join $here measure.tcl]
 source [file join $here netlist.tcl]
 
 # LOOPS
-# Each cut names the net it opens and the terminals that move to the load
-# side (y). The driver side (x) keeps the net's other terminals.
-#   driver: the listed terminals are the driver, the rest of the net is the load
-#   load:   the listed terminals are the load, the rest of the net is the driver
-set follower_drain {xm2 1}
-set cells {p xdut.xgm.xp n xdut.xgm.xn q xdut.xgm.xq}
-set servo_net xdut.xgm.vqn
-set servo_loads {xdut.xgm.xp.xm12 xdut.xgm.xn.xm12 xdut.xgm.xq.xm12 xdut.xgm.xm12b}
+# Each cell is found by its block, its instance in the schematic, the block
+# port that carries its input and the block nets on its a and d ports,
+# which are the names the drawn core labels.
+set cells {
+    p {block xdut.xgm instance xp input inp a a_p d d_p}
+    n {block xdut.xgm instance xn input inm a a_n d d_n}
+    q {block xdut.xquiescent instance xq input vref a a_q d d_q}
+}
+set follower_file [file join [file dirname $here] spice fvfab.spice]
+set follower_tolerance 0.005
+set servo {
+    nets {xdut.vqn xdut.xgm.vqn xdut.xquiescent.vqn}
+    core xdut.xgm
+    loads {xdut.xquiescent.xq xdut.xquiescent.xm12b}
+    drivers {xdut.xquiescent.xmqn xdut.xquiescent.xmt}
+}
 set tia_net out
 set tia_loads {xdut.xtia.xrf5 xdut.xtia.xcf*}
 
@@ -52,6 +60,8 @@ proc channel_text {} {
 # (v(y) - v(x)) and the shunt source iinj_NAME into x. With freeze, a series
 # inductor and a shunt capacitor follow the source: tiny while this loop is
 # measured, huge (the loop held at its operating point) while another is.
+# The moved terminals form the driver side x (side driver) or the load side
+# y (side load), and the rest of the net the other side.
 proc open_loop {flat name net moved side {freeze 0}} {
     set x "loop_${name}_x"
     set y "loop_${name}_y"
@@ -75,14 +85,208 @@ proc open_loop {flat name net moved side {freeze 0}} {
     return [list $flat $xnet $ynet]
 }
 
-proc node_of {flat instance position} {
-    foreach line $flat {
-        set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] eq $instance} {
-            return [lindex $words $position]
+# NETS AND DEVICES
+# Resolves a net from the names it may go by: a port of an expanded instance
+# (xdut.xgm.xp.a), a net of a flat extraction (xdut.xgm.xp_a) or a plain net.
+# The names must not lead to two different nets.
+proc net_of {flat aliases names} {
+    set nets [netlist::nets $flat]
+    set found [dict create]
+    foreach name $names {
+        if {[dict exists $aliases $name]} {
+            dict set found $name [dict get $aliases $name]
+        } elseif {$name in $nets} {
+            dict set found $name $name
         }
     }
-    error "stb: no instance $instance in the netlist"
+    set distinct [lsort -unique [dict values $found]]
+    if {[llength $distinct] == 0} {
+        error "stb: no net named [join $names { or }]"
+    }
+    if {[llength $distinct] > 1} {
+        set pairs {}
+        dict for {name net} $found {
+            lappend pairs "$name is $net"
+        }
+        error "stb: ambiguous net, [join $pairs {, }]"
+    }
+    return [lindex $distinct 0]
+}
+
+proc is_mos {words} {
+    set letter [string index [lindex $words 0] 0]
+    if {$letter eq "m"} {
+        return 1
+    }
+    if {$letter ne "x"} {
+        return 0
+    }
+    set count [netlist::node_count $words]
+    if {![regexp {^sky130_fd_pr__(special_)?[np]fet_} [lindex $words $count+1]]} {
+        return 0
+    }
+    if {$count != 4} {
+        error "stb: MOS with $count nodes: [join $words]"
+    }
+    return 1
+}
+
+proc is_capacitor {words} {
+    set letter [string index [lindex $words 0] 0]
+    if {$letter eq "c"} {
+        return 1
+    }
+    return [expr {$letter eq "x" && [string match sky130_fd_pr__cap_* [lindex $words [netlist::node_count $words]+1]]}]
+}
+
+# True for the element path itself and everything inside it. Elements other
+# than instances lead with their letter (c.xdut.xgm.c5).
+proc inside {name path} {
+    if {[string index $name 0] ne "x"} {
+        regexp {^.\.(.*)$} $name -> name
+    }
+    return [expr {$name eq $path || [string first "$path." $name] == 0}]
+}
+
+# FOLLOWER FINGERS
+# Lists every MOS finger whose gate and bulk are on the given nets, as
+# {instance position width}, where position (1 or 3) is the diffusion on
+# drain. Magic names source and drain arbitrarily, so either may be it.
+proc fingers {lines gate bulk drain scale} {
+    set found {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set name [lindex $words 0]
+        if {[string index $name 0] eq "." || ![is_mos $words]} {
+            continue
+        }
+        if {[lindex $words 2] ne $gate || [lindex $words 4] ne $bulk} {
+            continue
+        }
+        set positions {}
+        foreach position {1 3} {
+            if {[lindex $words $position] eq $drain} {
+                lappend positions $position
+            }
+        }
+        if {[llength $positions] == 0} {
+            error "stb: $name has its gate on $gate and bulk on $bulk but neither diffusion on $drain"
+        }
+        if {[llength $positions] == 2} {
+            error "stb: $name has both diffusions on $drain"
+        }
+        lappend found [list $name [lindex $positions 0] [netlist::width [lrange $words 6 end] $scale]]
+    }
+    if {[llength $found] == 0} {
+        error "stb: no finger has its gate on $gate and bulk on $bulk"
+    }
+    return $found
+}
+
+# Width of the follower in um, summed over the follower instances of the
+# cell's schematic.
+proc follower_width {path} {
+    set parsed [netlist::parse [slurp $path]]
+    if {![dict exists $parsed subckts fvfab]} {
+        error "stb: no subcircuit fvfab in $path"
+    }
+    lassign [dict get $parsed subckts fvfab] ports body
+    foreach port {in a d} {
+        if {$port ni $ports} {
+            error "stb: fvfab in $path has no port $port"
+        }
+    }
+    set total 0.0
+    foreach finger [fingers $body in a d [netlist::scale [dict get $parsed top]]] {
+        set total [expr {$total + [lindex $finger 2]}]
+    }
+    return $total
+}
+
+# FOLLOWER CUT
+# Finds the fingers of one cell's follower and checks that they add up to
+# the whole follower. Returns the drain net, the terminals to move and the
+# width found.
+proc follower_cut {flat aliases cell width} {
+    global follower_tolerance
+    set block [dict get $cell block]
+    set instance [dict get $cell instance]
+    set gate [net_of $flat $aliases [list $block.$instance.in $block.[dict get $cell input]]]
+    set bulk [net_of $flat $aliases [list $block.$instance.a $block.${instance}_a $block.$instance/a $block.[dict get $cell a]]]
+    set drain [net_of $flat $aliases [list $block.$instance.d $block.${instance}_d $block.$instance/d $block.[dict get $cell d]]]
+    if {$bulk eq $drain || $gate in [list $bulk $drain]} {
+        error "stb: $block.$instance has its gate, a and d on $gate, $bulk and $drain"
+    }
+    set moved {}
+    set total 0.0
+    foreach finger [fingers $flat $gate $bulk $drain [netlist::scale $flat]] {
+        lassign $finger name position size
+        lappend moved [list $name $position]
+        set total [expr {$total + $size}]
+    }
+    if {abs($total - $width) > $follower_tolerance * $width} {
+        error [format "stb: the fingers of %s.%s on %s add up to %.3f um, the follower is %.3f um" \
+            $block $instance $drain $total $width]
+    }
+    return [dict create net $drain moved $moved width $total]
+}
+
+# SERVO CUT
+# The IB2 line is cut between its driver (the diode and the transistor that
+# feeds it) and every gate it drives. Every terminal inside gm_core is a
+# load, whatever it is called there. Other capacitors on the line (wire
+# loads) stay with the driver, and any other terminal fails the cut.
+proc servo_cut {flat aliases servo} {
+    set net [net_of $flat $aliases [dict get $servo nets]]
+    set core [dict get $servo core]
+    set counts [dict create $core 0]
+    foreach path [concat [dict get $servo loads] [dict get $servo drivers]] {
+        dict set counts $path 0
+    }
+    set moved {}
+    foreach line $flat {
+        set words [regexp -all -inline {\S+} $line]
+        set name [lindex $words 0]
+        if {[string index $name 0] eq "."} {
+            continue
+        }
+        set positions {}
+        for {set position 1} {$position <= [netlist::node_count $words]} {incr position} {
+            if {[lindex $words $position] eq $net} {
+                lappend positions $position
+            }
+        }
+        if {[llength $positions] == 0} {
+            continue
+        }
+        set owner ""
+        foreach path [dict keys $counts] {
+            if {[inside $name $path]} {
+                set owner $path
+            }
+        }
+        if {$owner eq ""} {
+            if {![is_capacitor $words]} {
+                error "stb: $name on $net is neither a load nor a driver of the servo"
+            }
+            continue
+        }
+        dict incr counts $owner [llength $positions]
+        if {$owner ni [dict get $servo drivers]} {
+            foreach position $positions {
+                lappend moved [list $name $position]
+            }
+        }
+    }
+    if {[dict get $counts $core] == 0} {
+        error "stb: nothing of $core is on $net"
+    }
+    dict for {path count} $counts {
+        if {$count == 0} {
+            error "stb: $path has no terminal on $net"
+        }
+    }
+    return [dict create net $net moved $moved]
 }
 
 proc loads_on {flat net patterns} {
@@ -155,7 +359,7 @@ proc margin {folder name label} {
 }
 
 proc run {kind} {
-    global env cells follower_drain servo_net servo_loads tia_net tia_loads points
+    global env cells follower_file servo tia_net tia_loads points
     if {$kind ni {fvf q tia}} {
         error "stb: unknown loop '$kind'"
     }
@@ -165,23 +369,30 @@ proc run {kind} {
         }
     }
     set folder $env(SIGNOFF_DIR)
-    set flat [netlist::flatten [netlist::parse [channel_text]]]
+    set expanded [netlist::expand [netlist::parse [channel_text]]]
+    set flat [dict get $expanded lines]
+    set aliases [dict get $expanded aliases]
     set loops {}
     set frozen [dict create]
     switch -- $kind {
         fvf - q {
+            set width [follower_width $follower_file]
             set names [expr {$kind eq "fvf" ? {p n} : {q}}]
             foreach name $names {
-                set instance "[dict get $cells $name].[lindex $follower_drain 0]"
-                set net [node_of $flat $instance [lindex $follower_drain 1]]
-                lassign [open_loop $flat $name $net [list [list $instance [lindex $follower_drain 1]]] driver] flat xnet ynet
+                set cut [follower_cut $flat $aliases [dict get $cells $name] $width]
+                set moved [dict get $cut moved]
+                puts [format "stb: %s cut on %s at %d fingers, %.3f um of %.3f um" \
+                    $name [dict get $cut net] [llength $moved] [dict get $cut width] $width]
+                lassign [open_loop $flat $name [dict get $cut net] $moved driver] flat xnet ynet
                 lappend loops $name $xnet $ynet
             }
             # Q sits inside the servo loop. Its own loop is measured with the
             # servo held, or the servo's low-frequency gain turns its sign.
             if {$kind eq "q"} {
-                set moved [loads_on $flat $servo_net $servo_loads]
-                lassign [open_loop $flat servo $servo_net $moved load 1] flat xnet ynet
+                set cut [servo_cut $flat $aliases $servo]
+                set moved [dict get $cut moved]
+                puts [format "stb: servo cut on %s at %d load terminals" [dict get $cut net] [llength $moved]]
+                lassign [open_loop $flat servo [dict get $cut net] $moved load 1] flat xnet ynet
                 lappend loops servo $xnet $ynet
                 dict set frozen q servo
             }

@@ -72,7 +72,7 @@ noise v(out) vref dec 1 10k 10k 1
 let vn_nv = inoise_spectrum/1n
 let rf_sq = 0
 foreach unit xrf1 xrf2 xrf3 xrf4 xrf5
-  let rf_sq = rf_sq + onoise_r.xdut.{$unit}.rbody^2 + onoise_r.xdut.{$unit}.rhead^2
+  let rf_sq = rf_sq + onoise_r.xdut.{$unit}.x0.rbody^2 + onoise_r.xdut.{$unit}.x0.rhead^2
 end
 let vn_amp_nv = sqrt(inoise_spectrum^2 - rf_sq - onoise_rsum^2)/1n
 echo "vn_nv = $&vn_nv"

@@ -82,11 +82,12 @@ are missing, and stop with a message where `signoff` or the kit is missing.
 
 | Block | File | Ports | Contents |
 |---|---|---|---|
-| `puflinear` | `spice/puflinear.spice` | vdd vss inp inm vref out | bias, gm_core, tia and the wire loads between them |
+| `puflinear` | `spice/puflinear.spice` | vdd vss inp inm vref out | bias, quiescent, gm_core, tia and the wire loads between them |
 | `bias` | `spice/bias.spice` | vdd vss ib_core ib_tia | beta multiplier (nfet_01v8, K = 4, 25 kOhm of res_high_po), start-up inverter and injector, cascoded 4 uA outputs |
-| `gm_core` | `spice/gm_core.spice` | vdd vss inp inm vref sum ib_core | cells P, N and Q, R (4 units), servo, cascode and follower bias |
-| `fvfab` | `spice/fvfab.spice` | vdd vss in a d g vbp vbq vqn vcp | one FVF-AB cell: follower in an isolated p-well, shunt, cascoded class AB source, If and IB2 sources, Rbat with Cbat, Cc |
-| `mirrors` | `spice/mirrors.spice` | vdd vss inp inm d_p g_p d_n g_n vcp sum | class AB copies, N direct and P through PMOS and NMOS flip mirrors |
+| `quiescent` | `spice/quiescent.spice` | vdd vss vref ib_core vbp vbq vqn vcp | replica cell Q on vref, ib_core input, follower and cascode bias, servo with its integrator, IB2 control |
+| `gm_core` | `spice/gm_core.spice` | vdd vss inp inm sum vbp vbq vqn vcp | the core to be drawn: cells P and N, R (4 units), class AB copies, no wire loads |
+| `fvfab` | `spice/fvfab.spice` | vdd vss in a d g vbp vbq vqn vcp | one FVF-AB cell, in halves A and B of unit fingers: follower in isolated p-wells, shunt, cascoded class AB source, If and IB2 sources, Rbat (10 units) with Cbat (4 units), Cc |
+| `mirrors` | `spice/mirrors.spice` | vdd vss inp inm d_p g_p d_n g_n vcp sum | class AB copies in unit fingers, N direct and P through PMOS and NMOS flip mirrors |
 | `tia` | `spice/tia.spice` | vdd vss sum vref out ib_tia | LVT NMOS pair, PMOS common source with a 57 uA class A sink, Miller Cc with a nulling resistor, Rf (5 units), Cf |
 
 The subcircuits are written by hand. Their junction areas and perimeters are
@@ -99,12 +100,13 @@ cap_mim_m3_1 are used.
 | Bench | Kind | Figures |
 |---|---|---|
 | `channel` | transient through the bridge model, inp stepped to -200, 0, +200 mV | error_mv |
-| `dc` | DC sweep over +-210 mV, `.op` at the ends, `tcl/post.tcl dc` | gain, offset_mv, thd_dc_pct, pass, VDS - VDSAT margins, copy ratios, branch currents |
+| `dc` | DC sweep over +-210 mV, `tcl/post.tcl dc` | gain, offset_mv, thd_dc_pct, pass |
 | `thd` | 1 kHz, 400 mVpp transient, `tcl/post.tcl thd` | thd_pct |
 | `ac` | AC into 5 pF | bw_khz, peaking_db |
 | `idle` | settled transient at zero input | idd_ua |
-| `startup` | 1 ms supply ramp, `tcl/post.tcl startup` | t90_us, worst of ib_core, ib_tia and M3 of P, N and Q |
+| `startup` | 1 ms supply ramp, `tcl/post.tcl startup` | t90_us, worst of ib_core, ib_tia and M3 of the replica Q (t90_i3_q_us) |
 | `noise` | `.noise` with noiseless bridge arms, `tcl/post.tcl noise` | vn_nv, with the leading devices in the log |
+| `gm_core_block` | quiescent and gm_core on the schematic with an ideal 4 uA ib_core, DC sweep, `.op` at -200, 0, +200 mV | gm_us, branch currents, VDS - VDSAT margins of the worse half, copy ratios, idd_ua |
 | `stb_fvf`, `stb_tia`, `stb_q` | `tcl/stb.tcl`: flatten, cut, Tian's double injection at several inputs | pm_p_deg, pm_n_deg; pm_deg; pm_deg with pm_servo_deg and pm_qloop_deg |
 
 Loops are cut on a flat copy of the netlist that sign-off simulates: each
