@@ -17,24 +17,26 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 
-layout: setup build/layout/gm_core.gds
-
-build/layout/gm_core.gds: layout/gm_core.tcl
+# Always redrawn (two seconds), so a changed script or a patched copy never
+# keeps an older GDS.
+layout: setup
 	@mkdir -p build/layout
-	@rm -f $@
+	@rm -f build/layout/gm_core.gds
 	$(MAGIC) layout/gm_core.tcl < /dev/null > build/layout/gm_core.log 2>&1 || { cat build/layout/gm_core.log; exit 1; }
 	@grep '^layout:' build/layout/gm_core.log
-	@test -s $@
+	@test -s build/layout/gm_core.gds
 
-png: build/layout/gm_core.gds
+png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/gm_core.gds doc/gm_core_layout.png
 
 # MAIN JOB
-# The whole channel at one corner, every bench in turn.
+# The whole channel at one corner, every bench in turn, on the extracted core,
+# then the core's own bench.
 main: setup layout
 	@for bench in $(BENCHES); do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
+	$(SIGNOFF) sim signoff/gm_core.toml gm_gm --corner $(CORNER)
 
 # TESTS
 tcltest: setup

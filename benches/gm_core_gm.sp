@@ -37,42 +37,33 @@ xrep4 rep3 0 0 sky130_fd_pr__res_high_po_1p41 l=20.5
 .control
 save v(inp) v(inm) vsum#branch v(rep0)
 
-* DC SWEEP OVER +-210 MV
-dc vin -0.21 0.21 0.001
-let vd = v(inp) - v(inm)
-let isum = i(vsum)
-let r = v(rep0)[0] / 10e-6
-
-* SLOPE OVER +-2 MV AT EACH POINT
-meas dc vd_m202 find vd at=-0.202
-meas dc vd_m198 find vd at=-0.198
-meas dc vd_m2 find vd at=-0.002
-meas dc vd_p2 find vd at=0.002
-meas dc vd_p198 find vd at=0.198
-meas dc vd_p202 find vd at=0.202
-meas dc i_m202 find isum at=-0.202
-meas dc i_m198 find isum at=-0.198
-meas dc i_m2 find isum at=-0.002
-meas dc i_p2 find isum at=0.002
-meas dc i_p198 find isum at=0.198
-meas dc i_p202 find isum at=0.202
-
-* Current into sum falls as inp rises, so the slope is negated.
-let gm_m200 = -(i_m198 - i_m202) / (vd_m198 - vd_m202)
-let gm_0 = -(i_p2 - i_m2) / (vd_p2 - vd_m2)
-let gm_p200 = -(i_p202 - i_p198) / (vd_p202 - vd_p198)
+* SLOPE OVER +-2 MV AT -200, 0 AND +200 MV
+* Current into sum falls as inp rises, so the slopes are negated. Three short
+* sweeps are made, because each point of a long sweep needs gmin stepping
+* to converge, which makes a 400-point sweep take minutes on the extracted core.
+dc vin -0.202 -0.198 0.004
+let slope = -(i(vsum)[1] - i(vsum)[0]) / ((v(inp)[1] - v(inm)[1]) - (v(inp)[0] - v(inm)[0]))
+let rval = v(rep0)[0] / 10e-6
+set gm_m200 = $&slope
+set r = $&rval
+dc vin -0.002 0.002 0.004
+let slope = -(i(vsum)[1] - i(vsum)[0]) / ((v(inp)[1] - v(inm)[1]) - (v(inp)[0] - v(inm)[0]))
+set gm_0 = $&slope
+dc vin 0.198 0.202 0.004
+let slope = -(i(vsum)[1] - i(vsum)[0]) / ((v(inp)[1] - v(inm)[1]) - (v(inp)[0] - v(inm)[0]))
+set gm_p200 = $&slope
 
 * AGAINST 2/R
-let gm_norm_m200 = gm_m200 * r / 2
-let gm_norm_0 = gm_0 * r / 2
-let gm_norm_p200 = gm_p200 * r / 2
+let gm_norm_m200 = $gm_m200 * $r / 2
+let gm_norm_0 = $gm_0 * $r / 2
+let gm_norm_p200 = $gm_p200 * $r / 2
 let dev = vector(3)
 let dev[0] = gm_norm_m200 - 1
 let dev[1] = gm_norm_0 - 1
 let dev[2] = gm_norm_p200 - 1
 let gm_err_pct = 100 * vecmax(abs(dev))
-let r_kohm = r / 1e3
-let gm_us = 1e6 * gm_0
+let r_kohm = $r / 1e3
+let gm_us = 1e6 * $gm_0
 echo "gm_norm_m200 = $&gm_norm_m200"
 echo "gm_norm_0 = $&gm_norm_0"
 echo "gm_norm_p200 = $&gm_norm_p200"

@@ -1,7 +1,3 @@
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/gm_core.tcl
-# Writes build/layout/gm_core.gds.
-
 # PLAN
 # Device rows run left to right from a channel of vertical metal3 trunks,
 # one trunk a net. Inside a row every net has one horizontal metal2 track
@@ -9,7 +5,7 @@
 # left edge of each device and the guard ring strap at its right edge drop
 # a via onto the track of their own net and cross the others. The MIM
 # capacitors sit above the rows with their top plates on metal5 and their
-# bottom plates on metal2.
+# bottom plates on metal4.
 
 set out [file join build layout]
 file mkdir $out
@@ -386,10 +382,12 @@ set battop [expr {$base + $tall}]
 # tracks cross the resistor bodies between the pad rows.
 set xright [expr {$batend + 2.0}]
 set row [mos_row 9.0 {
+    {dm11 sky130_fd_pr__nfet_01v8 8 4 1 vss vss vss vss}
     {mnfi_a sky130_fd_pr__nfet_01v8 8 4 2 y2 vss y2 vss}
     {mnfo_a sky130_fd_pr__nfet_01v8 8 4 2 y2 vss y3 vss}
     {mnfo_b sky130_fd_pr__nfet_01v8 8 4 2 y2 vss y3 vss}
     {mnfi_b sky130_fd_pr__nfet_01v8 8 4 2 y2 vss y2 vss}
+    {dm12 sky130_fd_pr__nfet_01v8 8 4 1 vss vss vss vss}
     {mnci_a sky130_fd_pr__nfet_01v8_lvt 10 1 2 y y2 y vss}
     {mnco_a sky130_fd_pr__nfet_01v8_lvt 10 1 2 y y3 sum vss}
     {mnco_b sky130_fd_pr__nfet_01v8_lvt 10 1 2 y y3 sum vss}

@@ -1,6 +1,12 @@
 set config sim/crossings.toml
-set benches {bias_block gm_core_block tia_block channel dc stb_fvf stb_tia stb_q}
+set benches {bias_block gm_core_block gm_gm tia_block channel dc startup stb_fvf stb_tia stb_q}
 set corners {sf_cold sf_hot fs_cold fs_hot ff_low ss_high ss_swap ff_swap}
+
+# The core's block bench reads device currents by instance name, which
+# extraction renumbers, so it runs on the schematic. Every other bench
+# simulates the extracted core.
+set on_schematic {gm_core_block}
+set without_core {bias_block tia_block}
 
 # Figures are read from the run's logs (the deck's, its post script's or a
 # command bench's own), since signoff sim shortens its line.
@@ -24,19 +30,32 @@ proc figures {bench corner} {
     return [join $found ", "]
 }
 
-puts "Crossing runs of the block benches and of the channel's channel, dc and loop"
-puts "benches (schematic), made by make crossings with $config. Each line is what"
-puts "the run printed, or why it failed."
+puts "Crossing runs of the block benches, the core's own bench and the channel's"
+puts "channel, dc, startup and loop benches, made by make crossings with $config. The core"
+puts "is extracted from build/layout/gm_core.gds in every bench that holds it but"
+puts "gm_core_block, which runs on the schematic. Each line is what the run printed,"
+puts "or why it failed."
 foreach bench $benches {
     puts ""
-    puts "## $bench"
+    if {$bench in $on_schematic} {
+        puts "## $bench (schematic)"
+    } elseif {$bench in $without_core} {
+        puts "## $bench (no core)"
+    } else {
+        puts "## $bench (extracted core)"
+    }
     foreach corner $corners {
-        set status [catch {exec signoff sim $config $bench --corner $corner 2>@1} output]
+        set command [list signoff sim $config $bench --corner $corner]
+        if {$bench in $on_schematic} {
+            lappend command --schematic
+        }
+        set status [catch {exec {*}$command 2>@1} output]
         set found [figures $bench $corner]
         if {$status != 0 || $found eq "" || [string match "*runs failed*" $output] || [string match "*ngspice:*" $output]} {
             puts "$corner: FAILED ([lindex [split [string trim $output] "\n"] 0])"
         } else {
             puts "$corner: $found"
         }
+        flush stdout
     }
 }

@@ -15,68 +15,123 @@ replica cell and a servo hold the class AB quiescent current to the bias
 reference at every corner.
 
 ```
- inp ──10k── ┌──────────────── gm_core ─────────────────┐
-             │ fvfab P ── a_p ──R 20k── a_n ── fvfab N  │
- inm ──10k── │ fvfab Q (on vref) + servo ── IB2 line    │       ┌── tia ─────────────┐
-             │ class AB copies (N direct, P flipped) ───┼─ sum ─┤ two-stage Miller   ├── out (5 pF)
-             └───────────────────▲──────────────────────┘       │ Rf 25k, Cf         │
-                          ib_core│                     ib_tia ──┤ vref 0.8 V         │
-                  bias ──────────┴──────────────────────────────┘────────────────────┘
-        (beta multiplier, K = 4, with start-up)
+                                         ┌── quiescent ─────────────────┐
+                                ib_core  │ replica cell Q on vref       │
+ bias ──────────────────────────────────►│ servo, integrator, IB2 line  │
+ (beta multiplier, K = 4,                │ follower and cascode bias    │
+  start-up)                              └──────────────┬───────────────┘
+   │                                        vbp vbq vqn vcp
+   │                                     ┌──────────────▼───────────────┐
+   │            inp ──10k──────────────► │ gm_core (drawn)              │
+   │                                     │ fvfab P ─ a_p ─R 20k─ a_n ─  │
+   │            inm ──10k──────────────► │ fvfab N, class AB copies     │
+   │                                     └──────────────┬───────────────┘
+   │ ib_tia                                             │ sum
+   │                                     ┌──────────────▼───────────────┐
+   └────────────────────────────────────►│ tia: two-stage Miller        ├──► out (5 pF)
+                                vref ───►│ Rf 25k, Cf, vref 0.8 V       │
+                                         └──────────────────────────────┘
 ```
 
 ## Results
 
 Figures of the `signoff run signoff/puflinear.toml` made by `make test` on
-this tree. Every figure is from the schematic (transistors with junction areas
-and estimated wire loads); no layout is drawn or extracted yet, and the model
-does not exist yet. Corners: tt (1.8 V, 27 C), ss (1.6 V, -40 C, res and cap
+this tree. The transconductor core `gm_core` is simulated from its extracted
+layout (capacitance only, from `build/layout/gm_core.gds`) in every row, the
+40 mismatch samples included. Bias, quiescent and tia are schematics
+(transistors with junction areas and estimated wire loads). The model does
+not exist yet. Corners: tt (1.8 V, 27 C), ss (1.6 V, -40 C, res and cap
 high), ff (1.98 V, 85 C, res and cap low).
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Channel error against 0.8 V + 2.5 x input (`function_tt`, `function`) | at most 25 mV | 0.59 | 4.11 | 2.37 | schematic |
-| Gain, best fit over +-200 mV | 2.425 to 2.575 V/V | 2.500 | 2.485 | 2.503 | schematic |
-| THD, 400 mVpp at 1 kHz, transient | at most 0.5 % (0.2 % stretch) | 0.035 | 0.076 | 0.044 | schematic |
-| Phase margin, FVF-AB cell on inp | at least 45 deg | 65.7 | 65.8 | 64.7 | schematic |
-| Phase margin, FVF-AB cell on inm | at least 45 deg | 66.0 | 65.9 | 63.8 | schematic |
-| Phase margin, transimpedance loop over the output range | at least 45 deg | 80.7 | 79.7 | 80.1 | schematic |
-| Phase margin, quiescent-current servo and replica loop | at least 45 deg | 66.2 | 67.1 | 65.0 | schematic |
-| Offset sigma, 40 mismatch samples | at most 4 mV | | 1.63 | | schematic |
-| Samples meeting gain and THD, of 40 | at least 0.95 | | 1.00 | | schematic |
-| -3 dB bandwidth into 5 pF | at least 200 kHz | 1469 | 1018 | 2107 | schematic |
-| Supply current | at most 170 uA | 134.2 | | | schematic |
-| Start-up, t90 after a 1 ms ramp | at most 100 us | 0 | 6.4 | 0 | schematic |
-| Noise at 10 kHz, input-referred (stretch) | at most 50 nV/rtHz | 93.4 | | | schematic, missed |
+| Channel error against 0.8 V + 2.5 x input (`function_tt`, `function`) | at most 25 mV | 0.58 | 4.58 | 2.66 | extracted core |
+| Gain, best fit over +-200 mV | 2.425 to 2.575 V/V | 2.500 | 2.483 | 2.504 | extracted core |
+| THD, 400 mVpp at 1 kHz, transient | at most 0.5 % (0.2 % stretch) | 0.025 | 0.065 | 0.037 | extracted core |
+| Phase margin, FVF-AB cell on inp | at least 45 deg | 65.2 | 65.2 | 64.7 | extracted core |
+| Phase margin, FVF-AB cell on inm | at least 45 deg | 64.1 | 65.5 | 61.8 | extracted core |
+| Phase margin, transimpedance loop over the output range | at least 45 deg | 78.7 | 78.3 | 77.5 | extracted core |
+| Phase margin, quiescent-current servo and replica loop | at least 45 deg | 67.9 | 68.8 | 66.6 | extracted core |
+| Offset sigma, 40 mismatch samples | at most 4 mV | | 1.41 | | extracted core |
+| Samples meeting gain and THD, of 40 | at least 0.95 | | 1.00 | | extracted core |
+| -3 dB bandwidth into 5 pF | at least 200 kHz | 1565 | 1066 | 2318 | extracted core |
+| Supply current | at most 170 uA | 136.6 | | | extracted core |
+| Start-up, t90 after a 1 ms ramp | at most 100 us | 0 | 6.9 | 0 | extracted core |
+| Noise at 10 kHz, input-referred (stretch) | at most 50 nV/rtHz | 92.8 | | | extracted core, missed |
 | DC agreement of the Verilog-A model | at most 10 mV | | | | not built |
-| Core area (reported) | | | | | not drawn |
+| Core area, bounding box of `gm_core` (reported) | 40,000 um2 in the plan | 34,043 um2 | | | layout |
 
 Two rows of the project's own hold cases of the design review: the replica
-cell's own loop (`pm_replica_loop`, 66.2, 67.1 and 65.0 degrees) and its
-quiescent current after the supply ramp (`startup_quiescent`, 0, 6.4 and
+cell's own loop (`pm_replica_loop`, 67.9, 68.8 and 66.6 degrees) and its
+quiescent current after the supply ramp (`startup_quiescent`, 0, 6.9 and
 0 us). The crossing corners (sf and fs at both temperatures, ff at 1.6 V, ss
 at 1.98 V, and ss and ff with res and cap swapped) are recorded in
-`doc/crossings.txt` by `make crossings`: the channel error stays within
-4.7 mV and every loop keeps at least 62 degrees there.
+`doc/crossings.txt` by `make crossings`, also on the extracted core: the
+channel error stays within 4.9 mV and every loop keeps at least 62 degrees
+there.
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. The run
-ends in `SIGNOFF OPEN` today, because the items in `signoff/pending` are still
-open: the Verilog-A model, the drawn core and its planted faults, the noise
-stretch row and the review cases that are still open.
+The drawn core has its own configuration, `signoff/gm_core.toml`. Its
+`signoff run` checks DRC in Magic and KLayout, the netgen match against
+`spice/gm_core.spice` and extraction, and one row of its own: the core's
+incremental transconductance at -200, 0 and +200 mV, with `sum` loaded by the
+transimpedance stage, lies within 3 % of 2/R. On the extracted core it is
+0.11 % off at tt, 2.34 % at ss (at -200 mV) and 0.32 % at ff. At two crossing
+corners it misses at -200 mV (3.24 % at fs, -40 C and 3.51 % at ss with low
+res and cap), which is listed as open.
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
+`signoff/gm_core.toml` ends in `SIGNOFF PASS`. `signoff/puflinear.toml` ends
+in `SIGNOFF OPEN` today, because the items in `signoff/pending` are still
+open: the Verilog-A model and its planted fault, the datasheet, the noise
+stretch row, the review cases that are still open, the core's own row at two
+crossings, and one limit of the sign-off tool (on schematic runs it writes
+`fvfab` twice, identically).
+
+## Layout
+
+![gm_core layout](doc/gm_core_layout.png)
+
+The drawn layout, as `make png` renders the GDS that `make layout` writes
+from this tree.
+
+The transconductor core is drawn by one Magic Tcl script,
+`layout/gm_core.tcl`, which places the kit's generated devices
+(`magic::gencell`) and draws straight straps. `make layout` writes
+`build/layout/gm_core.gds` (173.8 x 196.1 um, 34,043 um2 as sign-off measures
+the bounding box), and `make png` renders the picture
+above from that GDS with `scripts/layout_png.py` and KLayout's Python module.
+
+- Metal3 trunks run in a channel on the left, one a net, and every port is
+  labelled on its trunk at the cell edge.
+- The followers of P and N sit in halves A B B A, each half in its own p-well
+  inside one deep n-well, with the LVT cascodes of the M1 copies beside them
+  in the same order.
+- M1, M3 and their copies, and the flip pairs, are common-centroid groups
+  with end dummies, their cascodes in rows beside them.
+- The four R units sit in one row with end dummies, and the Rbat strips of P
+  and N are interleaved.
+- The MIM units (Cbat, Cc) sit over the device rows, which use metal1 and
+  metal2 only.
+
+## Set-up and commands
 
 ## Set-up and commands
 
 The project needs the `signoff` command (the sign-off tool of this flow,
 installed with the machine and not a package), ngspice, tclsh with tcltest,
-GNU make and the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). Both
-commands below install tcl, ngspice and make from Debian's packages where they
-are missing, and stop with a message where `signoff` or the kit is missing.
+GNU make, Magic and netgen, KLayout's Python module for the picture, and the
+sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). Both commands below
+install tcl, ngspice and make from Debian's packages where they are missing,
+and stop with a message where `signoff`, Magic, netgen or the kit is missing,
+since Debian 13 has no Magic package.
 
 | Command | What it does |
 |---|---|
-| `make main` | The main job: every channel bench at tt (`CORNER=ss` or `ff` for another corner) through `signoff sim`, printing its figures |
-| `make test` | The tests: the tcltest cases of the measurement helpers, then `signoff run` on every configuration in `signoff/`, then the open items. `.ci/run` calls it |
-| `make crossings` | The block benches and the channel's loop and DC benches at the crossing corners, recorded in `doc/crossings.txt` |
+| `make main` | The main job: draws the core, then runs every channel bench and the core's own bench at tt (`CORNER=ss` or `ff` for another corner) through `signoff sim`, printing their figures |
+| `make test` | The tests: the tcltest cases of the measurement helpers, the layout, then `signoff run` on every configuration in `signoff/`, then the open items. `.ci/run` calls it |
+| `make layout` | Draws `build/layout/gm_core.gds` from `layout/gm_core.tcl` in Magic |
+| `make png` | Renders `doc/gm_core_layout.png` from the GDS |
+| `make crossings` | The block benches, the core's own bench and the channel's channel, DC, start-up and loop benches at the crossing corners, recorded in `doc/crossings.txt` |
 
 ## Blocks
 
@@ -85,15 +140,17 @@ are missing, and stop with a message where `signoff` or the kit is missing.
 | `puflinear` | `spice/puflinear.spice` | vdd vss inp inm vref out | bias, quiescent, gm_core, tia and the wire loads between them |
 | `bias` | `spice/bias.spice` | vdd vss ib_core ib_tia | beta multiplier (nfet_01v8, K = 4, 25 kOhm of res_high_po), start-up inverter and injector, cascoded 4 uA outputs |
 | `quiescent` | `spice/quiescent.spice` | vdd vss vref ib_core vbp vbq vqn vcp | replica cell Q on vref, ib_core input, follower and cascode bias, servo with its integrator, IB2 control |
-| `gm_core` | `spice/gm_core.spice` | vdd vss inp inm sum vbp vbq vqn vcp | the core to be drawn: cells P and N, R (4 units), class AB copies, no wire loads |
+| `gm_core` | `spice/gm_core.spice` | vdd vss inp inm sum vbp vbq vqn vcp | the drawn core (`layout/gm_core.tcl`): cells P and N, R (4 units), class AB copies, no wire loads |
 | `fvfab` | `spice/fvfab.spice` | vdd vss in a d g vbp vbq vqn vcp | one FVF-AB cell, in halves A and B of unit fingers: follower in isolated p-wells, shunt, cascoded class AB source, If and IB2 sources, Rbat (10 units) with Cbat (4 units), Cc |
 | `mirrors` | `spice/mirrors.spice` | vdd vss inp inm d_p g_p d_n g_n vcp sum | class AB copies in unit fingers, N direct and P through PMOS and NMOS flip mirrors |
 | `tia` | `spice/tia.spice` | vdd vss sum vref out ib_tia | LVT NMOS pair, PMOS common source with a 57 uA class A sink, Miller Cc with a nulling resistor, Rf (5 units), Cf |
 
 The subcircuits are written by hand. Their junction areas and perimeters are
 computed from the kit's per-finger rule (0.29 um of diffusion beside each
-finger, inner diffusions shared). Only nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po and
-cap_mim_m3_1 are used.
+finger, inner diffusions shared). Only nfet_01v8, nfet_01v8_lvt, pfet_01v8,
+the width-specific res_high_po_1p41 and res_high_po_0p35 (with `l` only, as
+the generator draws them) and cap_mim_m3_1 in units of at most 30 x 30 um are
+used.
 
 ## Benches
 
@@ -106,15 +163,22 @@ cap_mim_m3_1 are used.
 | `idle` | settled transient at zero input | idd_ua |
 | `startup` | 1 ms supply ramp, `tcl/post.tcl startup` | t90_us, worst of ib_core, ib_tia and M3 of the replica Q (t90_i3_q_us) |
 | `noise` | `.noise` with noiseless bridge arms, `tcl/post.tcl noise` | vn_nv, with the leading devices in the log |
+| `gm_gm` (`signoff/gm_core.toml`) | bias, quiescent, the core and tia, `sum` probed into the transimpedance stage, three short DC sweeps | gm_err_pct against 2/R at -200, 0, +200 mV, gm_us, r_kohm |
 | `gm_core_block` | quiescent and gm_core on the schematic with an ideal 4 uA ib_core, DC sweep, `.op` at -200, 0, +200 mV | gm_us, branch currents, VDS - VDSAT margins of the worse half, copy ratios, idd_ua |
 | `stb_fvf`, `stb_tia`, `stb_q` | `tcl/stb.tcl`: flatten, cut, Tian's double injection at several inputs | pm_p_deg, pm_n_deg; pm_deg; pm_deg with pm_servo_deg and pm_qloop_deg |
 
-Loops are cut on a flat copy of the netlist that sign-off simulates: each
-FVF-AB loop at its follower's drain, the transimpedance loop at the Rf and Cf
-terminals on `out`, and the servo at the IB2 gate line. The replica's own loop
+Loops are cut on a flat copy of the netlist that sign-off simulates, the
+extracted core included: each FVF-AB loop at its follower's drain, the
+transimpedance loop at the Rf and Cf terminals on `out`, and the servo at the
+IB2 gate line, with all of `gm_core` on its load side. The follower is found by
+connection, since extraction names source and drain arbitrarily: every finger
+whose gate is the cell's input and whose bulk is its `a` node is cut at
+whichever diffusion sits on `d`, and the cut fails unless those fingers add
+up to the follower's width in `spice/fvfab.spice` within 0.5 %. The replica's own loop
 is measured with the servo held at its operating point. The block benches in
 `benches/blocks/` are design-time checks of one block with ideal stand-ins
-for its neighbours.
+for its neighbours. `gm_core_block` reads device currents by instance name,
+which extraction renumbers, so it runs on the schematic only.
 
 ## Documents
 
@@ -122,4 +186,5 @@ for its neighbours.
   the runs show now.
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix.
 - `doc/crossings.txt`: the record of `make crossings`.
+- `doc/gm_core_layout.png`: the drawn core, rendered by `make png`.
 - `signoff/pending`: every open item, each with its reason.
