@@ -47,7 +47,7 @@ schematic only, with an ideal 4 uA ``ib_core``.
      - ``stb_tia`` over five output levels at every corner; ``dc``,
        ``thd``, ``channel`` at ss; output PMOS current at out = 0.3 V in
        the TIA block bench.
-     - TIA margin 77.5 to 78.7 degrees at tt, ss and ff, 73.0 to 83.8 at the
+     - TIA margin 77.4 to 78.7 degrees at tt, ss and ff, 73.0 to 83.8 at the
        crossings. The output PMOS keeps 51 to 64 % of its quiescent current
        at out = 0.3 V at every crossing (TIA block bench, ideal 4 uA bias).
    * - DR3
@@ -102,7 +102,7 @@ schematic only, with an ideal 4 uA ``ib_core``.
      - Copy stages of 128 to 489 um2 of gate, resistor units 1.41 um wide,
        one PMOS stage carrying signal in each path.
      - ``dc`` with 40 mismatch samples at ss.
-     - Offset sigma 1.41 mV; 40 of 40 samples meet gain and THD (1.38 mV
+     - Offset sigma 1.56 mV; 40 of 40 samples meet gain and THD (1.38 mV
        and 40 of 40 on the unit schematic).
    * - DR8
      - The follower current is IB1 - IB2, and its error reaches ``sum``
@@ -215,7 +215,7 @@ schematic only, with an ideal 4 uA ``ib_core``.
        0.037 %, error 0.58, 4.56 and 2.64 mV; offset sigma 1.38 mV and 40 of
        40 samples pass. Extracted: gain 2.500, 2.483 and 2.504, THD 0.025,
        0.065 and 0.037 %, error 0.58, 4.58 and 2.66 mV, offset sigma
-       1.41 mV, 40 of 40. The core's transconductance lies 0.11, 2.34 and
+       1.56 mV, 40 of 40. The core's transconductance lies 0.11, 2.34 and
        0.32 % off 2/R at tt, ss and ff, but 3.24 % (fs, -40 C) and 3.51 %
        (ss with low res and cap) at -200 mV at the crossings, over the
        row's 3 % (listed).

@@ -50,11 +50,11 @@ high), ff (1.98 V, 85 C, res and cap low).
 | THD, 400 mVpp at 1 kHz, transient | at most 0.5 % (0.2 % stretch) | 0.025 | 0.065 | 0.037 | extracted core |
 | Phase margin, FVF-AB cell on inp | at least 45 deg | 65.2 | 65.2 | 64.7 | extracted core |
 | Phase margin, FVF-AB cell on inm | at least 45 deg | 64.1 | 65.5 | 61.8 | extracted core |
-| Phase margin, transimpedance loop over the output range | at least 45 deg | 78.7 | 78.3 | 77.5 | extracted core |
+| Phase margin, transimpedance loop over the output range | at least 45 deg | 78.7 | 78.3 | 77.4 | extracted core |
 | Phase margin, quiescent-current servo and replica loop | at least 45 deg | 67.9 | 68.8 | 66.6 | extracted core |
-| Offset sigma, 40 mismatch samples | at most 4 mV | | 1.41 | | extracted core |
+| Offset sigma, 40 mismatch samples | at most 4 mV | | 1.56 | | extracted core |
 | Samples meeting gain and THD, of 40 | at least 0.95 | | 1.00 | | extracted core |
-| -3 dB bandwidth into 5 pF | at least 200 kHz | 1565 | 1066 | 2318 | extracted core |
+| -3 dB bandwidth into 5 pF | at least 200 kHz | 1566 | 1066 | 2318 | extracted core |
 | Supply current | at most 170 uA | 136.6 | | | extracted core |
 | Start-up, t90 after a 1 ms ramp | at most 100 us | 0 | 6.9 | 0 | extracted core |
 | Noise at 10 kHz, input-referred (stretch) | at most 50 nV/rtHz | 92.8 | | | extracted core, missed |
