@@ -15,12 +15,9 @@ load gm_core
 cellname rename [cellname list self] gm_core
 
 set pitch(trunk) 0.8
-set gap 0.5
 set trunks {vdd vss inp inm sum vbp vbq vqn vcp a_p a_n d_p d_n g_p g_n s3_p s3_n p3 n3 x f1 f2 y y2 y3 p1 n1}
 set channel [expr {[llength $trunks] * $pitch(trunk) + 1.0}]
 set left [expr {$channel + 1.5}]
-set extent(top) 0
-set extent(right) 0
 
 # GEOMETRY
 proc um {value} {
@@ -39,13 +36,6 @@ proc trunk_x {net} {
         error "layout: no trunk for net $net"
     }
     return [expr {0.5 + $index * $pitch(trunk)}]
-}
-
-proc grow {x1 x2 x} {
-    global extent
-    if {$x2 > $extent(right)} {
-        set extent(right) $x2
-    }
 }
 
 # DEVICES
@@ -100,7 +90,7 @@ proc track {net y x2} {
 # Tracks are given bottom to top, and must all lie inside the diffusion of
 # every device that drops a via on them.
 proc mos_row {base entries nets {spacing 0.5} {isolated 0} {start {}}} {
-    global left extent gap
+    global left
 
     # outlines and row height
     set height 0
@@ -175,16 +165,13 @@ proc mos_row {base entries nets {spacing 0.5} {isolated 0} {start {}}} {
     foreach net $nets {
         track $net $ty($net) $end
     }
-    if {$end > $extent(right)} {
-        set extent(right) $end
-    }
-    return [list [expr {$base + $height}] $first [expr {$end - 0.5}] $lefts $placed $centre]
+    return [list [expr {$base + $height}] $first [expr {$end - 0.5}] $lefts $centre]
 }
 
 # Isolated p-wells: one deep n-well around the row, and an n-well wall
 # between neighbours so that every device keeps its own well.
 proc isolate {row base vddy} {
-    lassign $row top first last lefts placed
+    lassign $row top first last lefts
     set x1 [expr {$first - 1.8}]
     set x2 [expr {$last + 1.8}]
     set y1 [expr {$base - 1.8}]
@@ -258,7 +245,6 @@ proc trunk_up {net y layer} {
 # in tops ({net dy} from the row base); bottoms take the gap below the row
 # (the first net) or above it (a second net).
 proc cap_row {units x y tops} {
-    global extent
     set height 30.4
     set below [expr {$y - 1.5}]
     set above [expr {$y + $height + 1.5}]
@@ -303,9 +289,6 @@ proc cap_row {units x y tops} {
         rect metal4 [expr {[trunk_x $net] - 0.3}] [expr {$yl - 0.5}] [expr {$strip($index) + 0.24}] [expr {$yl + 0.5}]
         trunk_up $net $yl metal4
     }
-    if {$xi > $extent(right)} {
-        set extent(right) $xi
-    }
     return [expr {$y + $height}]
 }
 
@@ -341,7 +324,6 @@ set rend [expr {$left + $width + 1.0}]
 foreach {net dy} $rtrack {
     track $net $rt($net) $rend
 }
-set rtop [expr {$base + $tall}]
 
 # Rbat of P and N, ten units each, interleaved P N P N with end dummies
 set xbat [expr {$rend + 2.0}]
@@ -431,7 +413,6 @@ set row [mos_row $base {
     {m1n_b sky130_fd_pr__nfet_01v8_lvt 20 4 3 g_n vss a_n vss}
     {dm4 sky130_fd_pr__nfet_01v8_lvt 20 4 1 vss vss vss vss}
 } {g_n vss a_n n1}]
-set ycaps [expr {[lindex $row 1] - 0.0}]
 set capbase $base
 set base [expr {[lindex $row 0] + 3.0}]
 
@@ -446,7 +427,7 @@ set row [mos_row $base {
     {mn1c_b sky130_fd_pr__nfet_01v8_lvt 20 2 9 inm n1 sum n1}
     {mp1c_b sky130_fd_pr__nfet_01v8_lvt 20 2 9 inp p1 x p1}
 } {inp d_p a_p p1 x vdd sum n1 a_n d_n inm} 2.0 1]
-set base [isolate $row $base [expr {[lindex $row 5] - 0.0 * 0.7}]]
+set base [isolate $row $base [lindex $row 4]]
 
 
 # Source devices M3 of P with their copies, then their cascodes
@@ -540,7 +521,10 @@ foreach {net name} {
     box [um [expr {$x - 0.25}]] [um [expr {$top - 1.0}]] [um [expr {$x + 0.25}]] [um $top]
     label $name n metal3
 }
-puts "layout: [format %.1f $extent(right)] x [format %.1f [expr {$top + 1.0}]] um"
+select top cell
+lassign [box values] x1 y1 x2 y2
+select clear
+puts "layout: [format %.1f [expr {($x2 - $x1) * 0.005}]] x [format %.1f [expr {($y2 - $y1) * 0.005}]] um"
 
 gds write [file join $out gm_core.gds]
 quit -noprompt

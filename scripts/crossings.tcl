@@ -31,10 +31,10 @@ proc figures {bench corner} {
 }
 
 puts "Crossing runs of the block benches, the core's own bench and the channel's"
-puts "channel, dc, startup and loop benches, made by make crossings with $config. The core"
-puts "is extracted from build/layout/gm_core.gds in every bench that holds it but"
-puts "gm_core_block, which runs on the schematic. Each line is what the run printed,"
-puts "or why it failed."
+puts "channel, dc, startup and loop benches, made by make crossings with"
+puts "$config. The core is extracted from build/layout/gm_core.gds in every"
+puts "bench that holds it but gm_core_block, which runs on the schematic. Each"
+puts "line is what the run printed, or why it failed."
 foreach bench $benches {
     puts ""
     if {$bench in $on_schematic} {

@@ -4,7 +4,6 @@ import argparse
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import klayout.lay as lay
 
 # LAYERS
@@ -54,13 +53,6 @@ def main():
     if not args.gds.is_file():
         sys.exit(f"layout_png: no GDS at {args.gds}")
 
-    layout = db.Layout()
-    try:
-        layout.read(str(args.gds))
-    except RuntimeError as error:
-        sys.exit(f"layout_png: {args.gds} can't be read: {error}")
-    cell = top_cell(layout, args.gds)
-
     # VIEW
     view = lay.LayoutView()
     for key, value in {
@@ -72,7 +64,11 @@ def main():
         "bitmap-oversampling": "1",
     }.items():
         view.set_config(key, value)
-    index = view.load_layout(str(args.gds), False)
+    try:
+        index = view.load_layout(str(args.gds), False)
+    except RuntimeError as error:
+        sys.exit(f"layout_png: {args.gds} can't be read: {error}")
+    cell = top_cell(view.cellview(index).layout(), args.gds)
     view.cellview(index).cell_name = cell.name
     view.max_hier()
 
@@ -88,8 +84,8 @@ def main():
         view.insert_layer(view.end_layers(), node)
 
     # FRAME
-    box = cell.dbbox()
-    box = box.enlarged(box.width() * MARGIN, box.height() * MARGIN)
+    extent = cell.dbbox()
+    box = extent.enlarged(extent.width() * MARGIN, extent.height() * MARGIN)
     height = min(MAX_HEIGHT, max(1, round(args.width * box.height() / box.width())))
     width = args.width if height < MAX_HEIGHT else max(1, round(MAX_HEIGHT * box.width() / box.height()))
 
@@ -99,7 +95,7 @@ def main():
     if not args.png.is_file():
         sys.exit(f"layout_png: KLayout wrote no {args.png}")
     size = args.png.stat().st_size / 1024
-    print(f"{args.png}: {cell.name}, {box.width():.1f} x {box.height():.1f} um, {width} x {height} px, {size:.0f} kB")
+    print(f"{args.png}: {cell.name}, {extent.width():.1f} x {extent.height():.1f} um, {width} x {height} px, {size:.0f} kB")
     if size > args.max_kb:
         args.png.unlink()
         sys.exit(f"layout_png: {args.png} is {size:.0f} kB, over {args.max_kb} kB; give a smaller --width")

@@ -74,10 +74,11 @@ The drawn core has its own configuration, `signoff/gm_core.toml`. Its
 `signoff run` checks DRC in Magic and KLayout, the netgen match against
 `spice/gm_core.spice` and extraction, and one row of its own: the core's
 incremental transconductance at -200, 0 and +200 mV, with `sum` loaded by the
-transimpedance stage, lies within 3 % of 2/R. On the extracted core it is
-0.11 % off at tt, 2.34 % at ss (at -200 mV) and 0.32 % at ff. At two crossing
-corners it misses at -200 mV (3.24 % at fs, -40 C and 3.51 % at ss with low
-res and cap), which is listed as open.
+transimpedance stage, lies within 3 % of 2/R. In that run, on the extracted
+core, it is 0.11 % off at tt, 2.34 % at ss (at -200 mV) and 0.32 % at ff. In
+`make crossings`, also on the extracted core, it misses at -200 mV at two
+crossing corners (3.24 % at fs, -40 C and 3.51 % at ss with low res and cap),
+which is listed as open.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `signoff/gm_core.toml` ends in `SIGNOFF PASS`. `signoff/puflinear.toml` ends
@@ -97,9 +98,9 @@ from this tree.
 The transconductor core is drawn by one Magic Tcl script,
 `layout/gm_core.tcl`, which places the kit's generated devices
 (`magic::gencell`) and draws straight straps. `make layout` writes
-`build/layout/gm_core.gds` (173.8 x 196.1 um, 34,043 um2 as sign-off measures
-the bounding box), and `make png` renders the picture
-above from that GDS with `scripts/layout_png.py` and KLayout's Python module.
+`build/layout/gm_core.gds` (173.6 x 196.1 um, 34,043 um2 as sign-off measures
+the bounding box), and `make png` renders the picture above from that GDS
+with `scripts/layout_png.py` and KLayout's Python module.
 
 - Metal3 trunks run in a channel on the left, one a net, and every port is
   labelled on its trunk at the cell edge.
