@@ -1,10 +1,10 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/puflinear.toml
 CORNER ?= tt
-BENCHES := channel dc thd ac idle startup noise stb_fvf stb_tia stb_q
+BENCHES := channel dc thd ac idle startup noise stb_fvf stb_tia stb_q model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup layout png main tcltest test crossings
+.PHONY: all setup layout model png main tcltest test crossings datasheet thd-record if-mismatch
 
 all: main
 
@@ -26,13 +26,22 @@ layout: setup
 	@grep '^layout:' build/layout/gm_core.log
 	@test -s build/layout/gm_core.gds
 
+# MODEL
+# The Verilog-A model, compiled for ngspice. Every simulation of the models
+# configuration loads it.
+build/va/puflinear.osdi: va/puflinear.va
+	@mkdir -p build/va
+	openvaf $< -o $@
+
+model: setup build/va/puflinear.osdi
+
 png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/gm_core.gds doc/gm_core_layout.png
 
 # MAIN JOB
 # The whole channel at one corner, every bench in turn, on the extracted core,
 # then the core's own bench.
-main: setup layout
+main: setup layout model
 	@for bench in $(BENCHES); do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
@@ -42,7 +51,7 @@ main: setup layout
 tcltest: setup
 	tclsh tests/run.tcl
 
-test: tcltest layout
+test: tcltest layout model
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
@@ -57,3 +66,24 @@ test: tcltest layout
 crossings: setup
 	tclsh scripts/crossings.tcl > doc/crossings.txt
 	@cat doc/crossings.txt
+
+# DATASHEET
+# The plots from the model and ac benches at tt, ss and ff, and from the
+# distortion record. gnuplot is needed here only.
+datasheet: setup layout model png
+	@command -v gnuplot >/dev/null 2>&1 || { DEBIAN_FRONTEND=noninteractive apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
+	$(SIGNOFF) sim $(CONFIG) model
+	$(SIGNOFF) sim $(CONFIG) ac
+	tclsh scripts/datasheet_plots.tcl
+
+# Distortion against amplitude at tt, transistors and model. The record is
+# committed.
+thd-record: setup layout model
+	tclsh scripts/thd_amplitude.tcl > doc/thd_amplitude.txt
+	@cat doc/thd_amplitude.txt
+
+# Offset from the If sources and IB2 sinks alone, 40 samples at ss on the
+# schematic. The record is committed.
+if-mismatch: setup model
+	tclsh scripts/if_mismatch.tcl > doc/if_mismatch.txt
+	@cat doc/if_mismatch.txt

@@ -4,7 +4,13 @@ vin src_p mid dc 0 ac 1
 .include benches/fixture.spice
 
 .control
+set wr_singlescale
+set wr_vecnames
+save v(out)
 ac dec 20 10 100meg
+let gain_db = vdb(out)
+let phase_deg = 180 / pi * cph(v(out))
+wrdata ac.dat gain_db phase_deg
 meas ac gain_lf_db find vdb(out) at=100
 let edge = gain_lf_db - 3
 meas ac bw when vdb(out)=edge fall=last

@@ -109,12 +109,13 @@ schematic only, with an ideal 4 uA ``ib_core``.
        twice with a weight near 18 kOhm: 2.3 mV of offset at 1 % matching.
      - Risks offset and yield.
      - M11 carries If and a PMOS copy of IB2, so If does not depend on IB2.
-     - The offset row; outside CI, a sensitivity run at ss.
-     - The sensitivity run (a current of 1 % of If added at ``d`` of P, then
-       taken from ``g`` of P, in a copy of the ``dc`` deck, on the schematic
-       before the core was drawn) moved the input-referred offset by 0.61
-       and 0.79 mV. A run with mismatch on
-       M11 and M12 alone was not made.
+     - The offset row; outside CI, a run with mismatch on M11 and M12
+       only (``make if-mismatch``, ``doc/if_mismatch.txt``).
+     - With the kit's mismatch on M11 and M12 of cells P, N and Q alone,
+       40 samples of the ``dc`` bench at ss on the schematic give an
+       offset sigma of 0.72 mV, within the 1.0 mV allotted to the If
+       sources. An earlier sensitivity run (1 % of If added at ``d`` of P,
+       then taken from ``g``) moved the offset by 0.61 and 0.79 mV.
    * - DR9
      - The bias settles before the 1 ms ramp ends, so a delay counted from
        the ramp's end is negative, or clamped to 0, which a dead bias also
@@ -197,8 +198,11 @@ schematic only, with an ideal 4 uA ``ib_core``.
        (A = Gm Rt), an own row on the model's A, and a planted fault that
        leaves out one Rf unit in ``tia``.
      - ``model`` bench at tt, ss and ff; the planted Rf-unit fault.
-     - Not run: the model is not built yet (listed as ``model`` and
-       ``fault_model``).
+     - The model's A, fitted from the two block runs, is 2.500, 2.486 and
+       2.504 at tt, ss and ff, and its DC curve lies within 0.16, 0.30 and
+       0.25 mV of the channel's (``model_dc``). With the planted fault
+       ``rf_unit_short`` (one Rf unit left out of ``tia``) A falls to 1.99
+       to 2.00 at the three corners and the own row ``model_a`` fails.
    * - R4
      - M1 and its copy in 5 to 30 um units can only be 0 % or at least
        4.2 % apart, which moves the gain by 1 to 2 %.

@@ -26,6 +26,10 @@ for tool in magic netgen; do
         exit 1
     fi
 done
+if ! command -v openvaf >/dev/null 2>&1; then
+    echo "setup: openvaf is not installed; the Verilog-A model needs it" >&2
+    exit 1
+fi
 if [ ! -d "${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined" ]; then
     echo "setup: the sky130A kit is not under ${PDK_ROOT:-/opt/pdk}" >&2
     exit 1

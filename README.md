@@ -39,9 +39,12 @@ Figures of the `signoff run signoff/puflinear.toml` made by `make test` on
 this tree. The transconductor core `gm_core` is simulated from its extracted
 layout (capacitance only, from `build/layout/gm_core.gds`) in every row, the
 40 mismatch samples included. Bias, quiescent and tia are schematics
-(transistors with junction areas and estimated wire loads). The model does
-not exist yet. Corners: tt (1.8 V, 27 C), ss (1.6 V, -40 C, res and cap
-high), ff (1.98 V, 85 C, res and cap low).
+(transistors with junction areas and estimated wire loads). The model row
+compares the Verilog-A model, with parameters from that corner's block runs,
+with the same transistors. Corners: tt (1.8 V, 27 C), ss (1.6 V, -40 C, res
+and cap high), ff (1.98 V, 85 C, res and cap low). The datasheet,
+[`doc/datasheet.rst`](doc/datasheet.rst), gives the same figures as min,
+typical and max with pins, operating conditions, plots and the model.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -58,13 +61,18 @@ high), ff (1.98 V, 85 C, res and cap low).
 | Supply current | at most 170 uA | 136.6 | | | extracted core |
 | Start-up, t90 after a 1 ms ramp | at most 100 us | 0 | 6.9 | 0 | extracted core |
 | Noise at 10 kHz, input-referred (stretch) | at most 50 nV/rtHz | 92.8 | | | extracted core, missed |
-| DC agreement of the Verilog-A model | at most 10 mV | | | | not built |
+| DC agreement of the Verilog-A model, worst over +-200 mV | at most 10 mV | 0.16 | 0.30 | 0.25 | model against extracted core |
 | Core area, bounding box of `gm_core` (reported) | 40,000 um2 in the plan | 34,043 um2 | | | layout |
 
-Two rows of the project's own hold cases of the design review: the replica
-cell's own loop (`pm_replica_loop`, 67.9, 68.8 and 66.6 degrees) and its
+Three rows of the project's own hold cases of the design review: the replica
+cell's own loop (`pm_replica_loop`, 67.9, 68.8 and 66.6 degrees), its
 quiescent current after the supply ramp (`startup_quiescent`, 0, 6.9 and
-0 us). The crossing corners (sf and fs at both temperatures, ff at 1.6 V, ss
+0 us), and the gain A of the model, Gm of the core times Rt of the
+transimpedance stage from their block runs (`model_a`, 2.500, 2.486 and
+2.504 V/V against 2.5 within 3 %). Two planted circuit faults must fail their
+rows: `open_startup` (the start-up device's drain left open) fails `startup`,
+and `rf_unit_short` (one of the five Rf units left out of `tia`) brings the
+model's A to about 2.0 and fails `model_a`. The crossing corners (sf and fs at both temperatures, ff at 1.6 V, ss
 at 1.98 V, and ss and ff with res and cap swapped) are recorded in
 `doc/crossings.txt` by `make crossings`, also on the extracted core: the
 channel error stays within 4.9 mV and every loop keeps at least 62 degrees
@@ -81,12 +89,12 @@ crossing corners (3.24 % at fs, -40 C and 3.51 % at ss with low res and cap),
 which is listed as open.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
-`signoff/gm_core.toml` ends in `SIGNOFF PASS`. `signoff/puflinear.toml` ends
-in `SIGNOFF OPEN` today, because the items in `signoff/pending` are still
-open: the Verilog-A model and its planted fault, the datasheet, the noise
-stretch row, the review cases that are still open, the core's own row at two
-crossings, and one limit of the sign-off tool (on schematic runs it writes
-`fvfab` twice, identically).
+`signoff/gm_core.toml` and `signoff/puflinear.toml` both end in
+`SIGNOFF PASS`. `signoff/pending` still lists what is measured and unmet
+outside the locked rows, each with its reason: the noise stretch row, the
+review aims that are still open, the core's own row at two crossings, and one
+limit of the sign-off tool (on schematic runs it writes `fvfab` twice,
+identically). `make test` prints that list at its end.
 
 ## Layout
 
@@ -116,15 +124,14 @@ with `scripts/layout_png.py` and KLayout's Python module.
 
 ## Set-up and commands
 
-## Set-up and commands
-
 The project needs the `signoff` command (the sign-off tool of this flow,
 installed with the machine and not a package), ngspice, tclsh with tcltest,
-GNU make, Magic and netgen, KLayout's Python module for the picture, and the
-sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). Both commands below
-install tcl, ngspice and make from Debian's packages where they are missing,
-and stop with a message where `signoff`, Magic, netgen or the kit is missing,
-since Debian 13 has no Magic package.
+GNU make, Magic and netgen, OpenVAF for the model, KLayout's Python module
+for the picture, gnuplot for the datasheet's plots, and the sky130A kit under
+`$PDK_ROOT` (default `/opt/pdk`). Both commands below install tcl, ngspice
+and make from Debian's packages where they are missing, and stop with a
+message where `signoff`, Magic, netgen, OpenVAF or the kit is missing, since
+Debian 13 has no package of Magic or OpenVAF.
 
 | Command | What it does |
 |---|---|
@@ -132,6 +139,10 @@ since Debian 13 has no Magic package.
 | `make test` | The tests: the tcltest cases of the measurement helpers, the layout, then `signoff run` on every configuration in `signoff/`, then the open items. `.ci/run` calls it |
 | `make layout` | Draws `build/layout/gm_core.gds` from `layout/gm_core.tcl` in Magic |
 | `make png` | Renders `doc/gm_core_layout.png` from the GDS |
+| `make model` | Compiles `va/puflinear.va` with OpenVAF into `build/va/puflinear.osdi`, which every simulation of `signoff/puflinear.toml` loads |
+| `make datasheet` | Runs the `model` and `ac` benches at tt, ss and ff and remakes the datasheet's plots in `doc/` (installs gnuplot from Debian's packages where it is missing) |
+| `make thd-record` | THD at 1 kHz for 100 to 400 mVpp at tt, transistors and model, recorded in `doc/thd_amplitude.txt` |
+| `make if-mismatch` | The DC bench at ss with mismatch on the If sources and IB2 sinks alone, 40 samples on the schematic, recorded in `doc/if_mismatch.txt` |
 | `make crossings` | The block benches, the core's own bench and the channel's channel, DC, start-up and loop benches at the crossing corners, recorded in `doc/crossings.txt` |
 
 ## Blocks
@@ -160,12 +171,14 @@ used.
 | `channel` | transient through the bridge model, inp stepped to -200, 0, +200 mV | error_mv |
 | `dc` | DC sweep over +-210 mV, `tcl/post.tcl dc` | gain, offset_mv, thd_dc_pct, pass |
 | `thd` | 1 kHz, 400 mVpp transient, `tcl/post.tcl thd` | thd_pct |
-| `ac` | AC into 5 pF | bw_khz, peaking_db |
+| `ac` | AC into 5 pF, the response written to `ac.dat` | bw_khz, peaking_db |
 | `idle` | settled transient at zero input | idd_ua |
 | `startup` | 1 ms supply ramp, `tcl/post.tcl startup` | t90_us, worst of ib_core, ib_tia and M3 of the replica Q (t90_i3_q_us) |
 | `noise` | `.noise` with noiseless bridge arms, `tcl/post.tcl noise` | vn_nv, with the leading devices in the log |
 | `gm_gm` (`signoff/gm_core.toml`) | bias, quiescent, the core and tia, `sum` probed into the transimpedance stage, three short DC sweeps | gm_err_pct against 2/R at -200, 0, +200 mV, gm_us, r_kohm |
 | `gm_core_block` | quiescent and gm_core on the schematic with an ideal 4 uA ib_core, DC sweep, `.op` at -200, 0, +200 mV | gm_us, branch currents, VDS - VDSAT margins of the worse half, copy ratios, idd_ua |
+| `model` | `tcl/model.tcl`: the core's and the transimpedance stage's block runs, the fit (`tcl/fit.tcl`), the channel's DC sweep and the model's sweep in ngspice | dc_error_mv, a, vos_mv, c3, fp_khz, with gm_us and rt_kohm |
+| `thd_amplitude` | as `thd` at the amplitude given by `--at amp=...`, for the record only | thd_pct |
 | `stb_fvf`, `stb_tia`, `stb_q` | `tcl/stb.tcl`: flatten, cut, Tian's double injection at several inputs | pm_p_deg, pm_n_deg; pm_deg; pm_deg with pm_servo_deg and pm_qloop_deg |
 
 Loops are cut on a flat copy of the netlist that sign-off simulates, the
@@ -186,6 +199,10 @@ which extraction renumbers, so it runs on the schematic only.
 - `doc/design_review.rst`: the cases found in the plan, their fixes and what
   the runs show now.
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix.
+- `doc/datasheet.rst`: the datasheet, with its plots `doc/datasheet_*.png`
+  made by `make datasheet` (`scripts/datasheet_plots.tcl`).
 - `doc/crossings.txt`: the record of `make crossings`.
+- `doc/thd_amplitude.txt`: the record of `make thd-record`.
+- `doc/if_mismatch.txt`: the record of `make if-mismatch`.
 - `doc/gm_core_layout.png`: the drawn core, rendered by `make png`.
 - `signoff/pending`: every open item, each with its reason.
