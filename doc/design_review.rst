@@ -186,9 +186,9 @@ schematic only, with an ideal 4 uA ``ib_core``.
        follower, swapped terminals, copy cascodes on the same gate, renamed
        devices, one finger missing, none found); ``stb_fvf`` on the
        extracted core.
-     - All 92 tcltest cases pass. On the extracted core the cut moves 6
-       fingers, 120 of 120 um, in each cell at every corner, and the
-       margins are those of DR3.
+     - Every tcltest case passes (144 in all). On the extracted core the
+       cut moves 6 fingers, 120 of 120 um, in each cell at every corner,
+       and the margins are those of DR3.
    * - R3
      - A model fitted to the channel curve that ``model_dc`` compares it
        with follows any circuit fault, so a fault aimed at ``model_dc`` is

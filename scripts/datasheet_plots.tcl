@@ -1,6 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source [file join $root tcl measure.tcl]
+source [file join $root tcl files.tcl]
 
 set corners {tt ss ff}
 set colors {tt #1f4e9c ss #b22222 ff #2e8b57}
@@ -9,22 +10,6 @@ set scratch build/datasheet
 set record doc/thd_amplitude.txt
 set largest_png 300000
 
-proc slurp {path} {
-    if {![file exists $path]} {
-        error "no file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spit {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 proc number {value what} {
     if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
         error "$what: '$value' is not a number"
@@ -32,14 +17,8 @@ proc number {value what} {
     return $value
 }
 
-# Lines of the form name = number, as the benches print them.
 proc figure {path name} {
-    foreach line [split [slurp $path] "\n"] {
-        if {[regexp {^\s*([A-Za-z]\w*)\s*=\s*(\S+)\s*$} $line -> found value] && $found eq $name} {
-            return [number $value "$name in $path"]
-        }
-    }
-    error "no $name in $path"
+    return [files::figure [files::figures [files::slurp $path]] $name $path]
 }
 
 proc parameter {path name} {
@@ -48,7 +27,7 @@ proc parameter {path name} {
     } else {
         set pattern "^\\s*\\.param\\s+$name\\s*=\\s*(\\S+)\\s*\$"
     }
-    foreach line [split [slurp $path] "\n"] {
+    foreach line [split [files::slurp $path] "\n"] {
         if {[regexp -nocase $pattern $line -> value]} {
             return [number $value "$name in $path"]
         }
@@ -61,7 +40,7 @@ proc label {corner vdd temp} {
 }
 
 proc write_table {path rows} {
-    spit $path "[join [lmap row $rows {join $row " "}] "\n"]\n"
+    files::spit $path "[join [lmap row $rows {join $row " "}] "\n"]\n"
 }
 
 proc plot {name commands} {
@@ -69,7 +48,7 @@ proc plot {name commands} {
     set script [file join $scratch $name.gp]
     set png doc/$name.png
     file delete -force $png
-    spit $script "[join $commands "\n"]\n"
+    files::spit $script "[join $commands "\n"]\n"
     if {[catch {exec gnuplot $script 2>@1} message]} {
         error "gnuplot failed on $script: $message"
     }
@@ -144,7 +123,7 @@ proc ac_plot {model_runs ac_runs} {
     foreach corner $corners {
         set folder [file join $ac_runs spec ac $corner]
         set deck [file join $folder run.sp]
-        set first [lindex [split [slurp $deck] "\n"] 0]
+        set first [lindex [split [files::slurp $deck] "\n"] 0]
         if {![regexp {^\*\s*run at\s+(\w+),\s*([^,]+ V),\s*([^,]+ C)} $first -> name vdd temp] || $name ne $corner} {
             error "no $corner line at the top of $deck"
         }
@@ -185,7 +164,7 @@ proc ac_plot {model_runs ac_runs} {
 # The record's table follows its header line, one row per amplitude.
 proc thd_plot {} {
     global record scratch
-    set text [slurp $record]
+    set text [files::slurp $record]
     if {![regexp {\mat\s+(\w+)\s+\(([^)]*)\)} $text -> corner conditions]} {
         error "$record names no corner"
     }

@@ -1,5 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source [file join $root tcl files.tcl]
 
 set config signoff/puflinear.toml
 set corner ss
@@ -19,56 +20,6 @@ set spiceinit_settings {num_threads=1 ng_nomodcheck ngbehavior=hsa numdgt=10}
 
 proc progress {text} {
     puts stderr "[clock format [clock seconds] -format %H:%M:%S] $text"
-}
-
-proc slurp {path} {
-    if {![file exists $path]} {
-        error "no file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spit {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-proc figures {text} {
-    set values [dict create]
-    foreach line [split $text "\n"] {
-        if {[regexp {^\s*([A-Za-z]\w*)\s*=\s*(\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
-            dict set values $name $value
-        }
-    }
-    return $values
-}
-
-proc figure {values name where} {
-    if {![dict exists $values $name]} {
-        error "no $name in $where"
-    }
-    return [dict get $values $name]
-}
-
-proc wrap {text {width 76}} {
-    set lines {}
-    set line ""
-    foreach word [split $text " "] {
-        if {$line ne "" && [string length "$line $word"] > $width} {
-            lappend lines $line
-            set line $word
-        } elseif {$line eq ""} {
-            set line $word
-        } else {
-            append line " $word"
-        }
-    }
-    lappend lines $line
-    return $lines
 }
 
 proc mean {values} {
@@ -106,8 +57,8 @@ proc nominal_run {} {
         }
     }
     set log [file join $source post.log]
-    set values [figures [slurp $log]]
-    return [dict create offset_mv [figure $values offset_mv $log] gain [figure $values gain $log]]
+    set values [files::figures [files::slurp $log]]
+    return [dict create offset_mv [files::figure $values offset_mv $log] gain [files::figure $values gain $log]]
 }
 
 # START-UP FILE
@@ -121,7 +72,7 @@ proc spiceinit {} {
         lappend names [lindex [split $setting =] 0]
     }
     set lines {}
-    foreach line [split [string trimright [slurp $path] "\n"] "\n"] {
+    foreach line [split [string trimright [files::slurp $path] "\n"] "\n"] {
         if {[regexp {^\s*set\s+(\w+)} $line -> name] && $name in $names} {
             continue
         }
@@ -231,14 +182,14 @@ proc redirect_devices {text where} {
 # shorter model, which changes the circuit even with mismatch off.
 proc kit_subckt {device} {
     global source
-    foreach line [split [slurp [file join $source run.sp]] "\n"] {
+    foreach line [split [files::slurp [file join $source run.sp]] "\n"] {
         if {![regexp -nocase {^\s*\.include\s+['"]?([^'"\s]+)} $line -> path]} {
             continue
         }
         if {[file pathtype $path] ne "absolute"} {
             set path [file join $source $path]
         }
-        set lines [split [slurp $path] "\n"]
+        set lines [split [files::slurp $path] "\n"]
         set first [lsearch -regexp -nocase $lines "^\\s*\\.subckt\\s+${device}(\\s|\$)"]
         if {$first < 0} {
             continue
@@ -307,8 +258,8 @@ proc make_deck {name kind seed} {
     global scratch source
     set folder [file join $scratch $name]
     file mkdir $folder
-    set deck [slurp [file join $source run.sp]]
-    set cells [slurp [file join $source cells.spice]]
+    set deck [files::slurp [file join $source run.sp]]
+    set cells [files::slurp [file join $source cells.spice]]
     if {$kind ne "nominal"} {
         lassign [global_edits $deck 0 $seed "$name/run.sp"] deck switches factors seeded
         if {$switches == 0 || $factors == 0 || $seeded != 1} {
@@ -320,10 +271,10 @@ proc make_deck {name kind seed} {
         lassign [redirect_devices $cells "$name/cells.spice"] cells
         append cells "\n" [kit_copy_cells [expr {$kind eq "on" ? 1 : 0}]]
     }
-    spit [file join $folder run.sp] $deck
-    spit [file join $folder cells.spice] $cells
-    spit [file join $folder expand.sp] [expansion_deck $deck "$name/run.sp"]
-    spit [file join $folder .spiceinit] [spiceinit]
+    files::spit [file join $folder run.sp] $deck
+    files::spit [file join $folder cells.spice] $cells
+    files::spit [file join $folder expand.sp] [expansion_deck $deck "$name/run.sp"]
+    files::spit [file join $folder .spiceinit] [spiceinit]
     return $folder
 }
 
@@ -336,9 +287,10 @@ proc ngspice_command {folder deck log} {
 
 proc check_log {folder log} {
     set path [file join $folder $log]
-    set text [slurp $path]
-    if {[regexp -line -nocase {^.*\m(error|abort\w*)\M.*$} $text line]} {
-        error "ngspice reported '[string trim $line]', see $path"
+    set text [files::slurp $path]
+    set fault [files::ngspice_fault $text]
+    if {$fault ne ""} {
+        error "ngspice reported '$fault', see $path"
     }
     if {![string match "*Compatibility modes selected: hs a*" $text]} {
         error "$path shows no hsa mode, so the start-up file was not read"
@@ -396,16 +348,16 @@ proc post {folder rows} {
     global root
     check_log $folder run.log
     set table [file join $folder dc.dat]
-    set count [llength [regexp -all -inline -line {^\s*\S.*$} [slurp $table]]]
+    set count [llength [regexp -all -inline -line {^\s*\S.*$} [files::slurp $table]]]
     if {$count != $rows} {
         error "$table has $count lines, the nominal run's has $rows"
     }
     if {[catch {exec tclsh [file join $root tcl post.tcl] dc $folder 2>@1} output]} {
         error "post.tcl dc $folder failed: $output"
     }
-    spit [file join $folder post.log] "$output\n"
-    set values [figures $output]
-    return [dict create offset_mv [figure $values offset_mv "post of $folder"] gain [figure $values gain "post of $folder"]]
+    files::spit [file join $folder post.log] "$output\n"
+    set values [files::figures $output]
+    return [dict create offset_mv [files::figure $values offset_mv "post of $folder"] gain [files::figure $values gain "post of $folder"]]
 }
 
 # EXPANDED NETLISTS
@@ -413,7 +365,7 @@ proc post {folder rows} {
 proc listing {folder} {
     set path [file join $folder expanded.txt]
     set result {}
-    foreach line [split [slurp $path] "\n"] {
+    foreach line [split [files::slurp $path] "\n"] {
         if {[regexp {^\s*\d+ : (.*)$} $line -> body] && ![regexp -nocase {^\.option\s+seed\M} $body]} {
             lappend result $body
         }
@@ -500,15 +452,15 @@ proc run {} {
     set started [clock seconds]
 
     set nominal [nominal_run]
-    set conditions [lindex [split [slurp [file join $source run.sp]] "\n"] 0]
+    set conditions [lindex [split [files::slurp [file join $source run.sp]] "\n"] 0]
     if {![regexp {^\*\s*run at\s+(\S+),\s*(.+?)\s*$} $conditions -> corner_name corner_text]} {
         error "no corner line at the top of [file join $source run.sp]"
     }
-    set rows [llength [regexp -all -inline -line {^\s*\S.*$} [slurp [file join $source dc.dat]]]]
+    set rows [llength [regexp -all -inline -line {^\s*\S.*$} [files::slurp [file join $source dc.dat]]]]
 
     file delete -force $scratch
     file mkdir $scratch
-    set instances [fvfab_instances [list [slurp [file join $source run.sp]] [slurp [file join $source cells.spice]]]]
+    set instances [fvfab_instances [list [files::slurp [file join $source run.sp]] [files::slurp [file join $source cells.spice]]]]
     progress "fvfab instances: $instances"
 
     set controls {control_off off control_copy_off copy_off control_on on}
@@ -520,7 +472,7 @@ proc run {} {
     for {set seed 1} {$seed <= $seeds} {incr seed} {
         dict set folders sample_$seed [make_deck sample_$seed on $seed]
     }
-    set copies [lindex [redirect_devices [slurp [file join $source cells.spice]] cells.spice] 1]
+    set copies [lindex [redirect_devices [files::slurp [file join $source cells.spice]] cells.spice] 1]
     progress "decks written, $copies copies of fvfab edited in each"
 
     # Netlist check
@@ -621,8 +573,8 @@ proc run {} {
     set names "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
     set cells [lsort [lmap name $instances {string toupper [string range $name 1 end]}]]
     set cells "[join [lrange $cells 0 end-1] {, }] and [lindex $cells end]"
-    lappend lines {*}[wrap "Offset of Puflinear from the follower-current sources alone, made by make if-mismatch with scripts/if_mismatch.tcl. The channel's dc bench runs at $corner_name ($corner_text) on the schematic, with the kit's mismatch on $names of every fvfab instance (cells $cells, Q being the replica in the quiescent servo) and off on every other device, for $seeds seeds. The offset is input-referred, as tcl/post.tcl dc reports it."] {}
-    lappend lines {*}[wrap "The deck and cells.spice come from signoff sim $::config dc --corner $corner_name --schematic --samples 0. In every sample's deck and cells.spice, MC_MM_SWITCH is set to 1, the global mismatch_factor to 0 and the seed to the sample's. The four instances in both copies of fvfab call renamed copies of the kit's pfet_01v8 and nfet_01v8 subcircuits (if_pfet_01v8, if_nfet_01v8) that hold a local mismatch_factor of 1, since ngspice scopes parameters by instance. Every deck is also expanded by ngspice (listing expand) and compared line by line with the nominal deck's expansion. A wrapper that calls the kit device one level down was not used, because ngspice then puts the L = 4 and 8 um devices into the next shorter model bin, which changes the circuit even with mismatch off."] {}
+    lappend lines {*}[files::wrap "Offset of Puflinear from the follower-current sources alone, made by make if-mismatch with scripts/if_mismatch.tcl. The channel's dc bench runs at $corner_name ($corner_text) on the schematic, with the kit's mismatch on $names of every fvfab instance (cells $cells, Q being the replica in the quiescent servo) and off on every other device, for $seeds seeds. The offset is input-referred, as tcl/post.tcl dc reports it."] {}
+    lappend lines {*}[files::wrap "The deck and cells.spice come from signoff sim $::config dc --corner $corner_name --schematic --samples 0. In every sample's deck and cells.spice, MC_MM_SWITCH is set to 1, the global mismatch_factor to 0 and the seed to the sample's. The four instances in both copies of fvfab call renamed copies of the kit's pfet_01v8 and nfet_01v8 subcircuits (if_pfet_01v8, if_nfet_01v8) that hold a local mismatch_factor of 1, since ngspice scopes parameters by instance. Every deck is also expanded by ngspice (listing expand) and compared line by line with the nominal deck's expansion. A wrapper that calls the kit device one level down was not used, because ngspice then puts the L = 4 and 8 um devices into the next shorter model bin, which changes the circuit even with mismatch off."] {}
 
     lappend lines "CONTROLS (seed 1)" {}
     lappend lines [format "%-44s %-10s %-8s %s" deck offset_mv gain "change_uV"]
@@ -631,10 +583,10 @@ proc run {} {
         lappend lines [format "%-44s %-10.4f %-8.5f %+.1f" $label [dict get $results $name offset_mv] [dict get $results $name gain] [expr {1000 * [dict get $deltas $name]}]]
     }
     lappend lines {}
-    lappend lines {*}[wrap "Control (a) and the deck with the copies at factor 0 keep the nominal offset within [expr {round(1000 * $tolerance_mv)}] uV, and their expanded netlists equal the nominal one. Control (b) moves the offset, and its expanded netlist differs from the nominal one only in the threshold shift (delvto) of the [llength $wanted] devices on the copies. The same holds for every seed below, each seed draws other shifts, and control (b) draws the same shifts as seed 1 and gives the same offset."] {}
+    lappend lines {*}[files::wrap "Control (a) and the deck with the copies at factor 0 keep the nominal offset within [expr {round(1000 * $tolerance_mv)}] uV, and their expanded netlists equal the nominal one. Control (b) moves the offset, and its expanded netlist differs from the nominal one only in the threshold shift (delvto) of the [llength $wanted] devices on the copies. The same holds for every seed below, each seed draws other shifts, and control (b) draws the same shifts as seed 1 and gives the same offset."] {}
 
     lappend lines "THRESHOLD SHIFTS DRAWN" {}
-    lappend lines {*}[wrap "The shift is delvto less its nominal value, over the $seeds seeds and the [llength $instances] instances."] {}
+    lappend lines {*}[files::wrap "The shift is delvto less its nominal value, over the $seeds seeds and the [llength $instances] instances."] {}
     lappend lines [format "%-8s %-8s %s" device draws sigma_mV]
     foreach kind [lsort [dict keys $shift_sigma]] {
         set values [dict get $shift_sigma $kind]
@@ -667,7 +619,7 @@ proc run {} {
     } else {
         append verdict " The approximate 95 % interval of the sigma estimate from $seeds seeds is $limits."
     }
-    lappend lines {*}[wrap $verdict]
+    lappend lines {*}[files::wrap $verdict]
     puts [join $lines "\n"]
     progress "finished in [expr {[clock seconds] - $started}] s"
 }

@@ -1,6 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source [file join $root tcl measure.tcl]
+source [file join $root tcl files.tcl]
 
 set config signoff/puflinear.toml
 set corner tt
@@ -11,40 +12,6 @@ set model_out build/signoff/thd_amplitude.model
 set scratch build/thd_amplitude
 set osdi [file join $root build va puflinear.osdi]
 set gds build/layout/gm_core.gds
-
-proc slurp {path} {
-    if {![file exists $path]} {
-        error "no file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spit {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-# Lines of the form name = number, as the benches print them.
-proc figures {path} {
-    set values [dict create]
-    foreach line [split [slurp $path] "\n"] {
-        if {[regexp {^\s*([A-Za-z]\w*)\s*=\s*(\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
-            dict set values $name $value
-        }
-    }
-    return $values
-}
-
-proc figure {values name path} {
-    if {![dict exists $values $name]} {
-        error "no $name in $path"
-    }
-    return [dict get $values $name]
-}
 
 # signoff sim can leave a failed run behind with a zero exit, so its output
 # is checked as well as its status.
@@ -58,7 +25,7 @@ proc signoff {args} {
 }
 
 proc conditions {deck} {
-    set first [lindex [split [slurp $deck] "\n"] 0]
+    set first [lindex [split [files::slurp $deck] "\n"] 0]
     if {![regexp {^\*\s*run at\s+(\w+),\s*(.+?)\s*$} $first -> name rest]} {
         error "no corner line at the top of $deck"
     }
@@ -90,24 +57,6 @@ proc even_dominates {path} {
     return [expr {$even > $odd}]
 }
 
-# A tilde joins words that must stay on one line, such as a value and its unit.
-proc wrap {text {width 76}} {
-    set lines {}
-    set line ""
-    foreach word [split $text " "] {
-        if {$line ne "" && [string length "$line $word"] > $width} {
-            lappend lines $line
-            set line $word
-        } elseif {$line eq ""} {
-            set line $word
-        } else {
-            append line " $word"
-        }
-    }
-    lappend lines $line
-    return [lmap line $lines {string map {~ " "} $line}]
-}
-
 # TRANSISTORS
 proc transistor_runs {} {
     global config corner amplitudes transistor_out
@@ -132,7 +81,7 @@ proc transistor_runs {} {
             error "no run folder for amp=$amplitude under $base"
         }
         set log [file join $found post.log]
-        dict set results $amplitude [figure [figures $log] thd_pct $log]
+        dict set results $amplitude [files::figure [files::figures [files::slurp $log]] thd_pct $log]
         dict set even $amplitude [even_dominates [file join $found thd.dat]]
         if {$amplitude == [lindex $amplitudes 0]} {
             set deck [file join $found run.sp]
@@ -150,10 +99,10 @@ proc model_parameters {} {
         error "expected one $corner run folder under [file join $model_out spec model], found [llength $folders]"
     }
     set log [file join [lindex $folders 0] command.log]
-    set values [figures $log]
+    set values [files::figures [files::slurp $log]]
     set parameters [dict create]
     foreach name {a vos_mv c3 fp_khz} {
-        dict set parameters $name [figure $values $name $log]
+        dict set parameters $name [files::figure $values $name $log]
     }
     return $parameters
 }
@@ -191,8 +140,8 @@ proc model_run {parameters amplitude} {
     set folder [file normalize [file join $scratch amp_$amplitude]]
     file delete -force $folder
     file mkdir $folder
-    spit [file join $folder .spiceinit] "set num_threads=1\n"
-    spit [file join $folder thd.sp] [model_deck $parameters $amplitude]
+    files::spit [file join $folder .spiceinit] "set num_threads=1\n"
+    files::spit [file join $folder thd.sp] [model_deck $parameters $amplitude]
     set saved [array get env SPICE_USERINIT_DIR]
     unset -nocomplain env(SPICE_USERINIT_DIR)
     set status [catch {exec sh -c "cd '$folder' && ngspice -b thd.sp > thd.log 2>&1"} message]
@@ -200,9 +149,9 @@ proc model_run {parameters amplitude} {
     if {$status != 0} {
         error "ngspice failed on the model at amp=$amplitude ($message), see [file join $folder thd.log]"
     }
-    set log [slurp [file join $folder thd.log]]
-    if {[regexp -line -nocase {^.*error.*$} $log line]} {
-        error "ngspice reported '[string trim $line]' on the model at amp=$amplitude, see [file join $folder thd.log]"
+    set fault [files::ngspice_fault [files::slurp [file join $folder thd.log]]]
+    if {$fault ne ""} {
+        error "ngspice reported '$fault' on the model at amp=$amplitude, see [file join $folder thd.log]"
     }
     set table [measure::read_table [file join $folder thd.dat]]
     return [measure::thd_wave [measure::column $table time] [measure::column $table vout] $frequency 1e-3 2]
@@ -256,7 +205,7 @@ proc run {} {
     set summary "Total harmonic distortion of Puflinear against input amplitude, made by make~thd-record (scripts/thd_amplitude.tcl) at $corner_name~([string map {" " ~} $conditions]). The input is a 1~kHz differential sine of $low to $high~mVpp and the output drives 5~pF. THD is taken over two periods from 1~ms with harmonics 2 to 9, the same way for both columns."
     set sources [format "The transistor column comes from the thd_amplitude bench with the core extracted from %s. The model column comes from puflinear_va with the parameters of the %s model run, a~=~%s, vos~=~%s~mV, c3~=~%s~1/V^2 and fp~=~%s~kHz." \
         $gds $corner [dict get $parameters a] [dict get $parameters vos_mv] [dict get $parameters c3] [dict get $parameters fp_khz]]
-    set lines [concat [wrap $summary] {{}} [wrap $sources] {{}} [wrap $verdict] {{}}]
+    set lines [concat [files::wrap $summary] {{}} [files::wrap $sources] {{}} [files::wrap $verdict] {{}}]
     lappend lines [format "%-9s %-20s %s" amp_mvpp thd_transistors_pct thd_model_pct]
     foreach amplitude $amplitudes {
         lappend lines [format "%-9d %-20.5f %.5f" [expr {round(2000 * $amplitude)}] [dict get $transistors $amplitude] [dict get $model $amplitude]]

@@ -1,6 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
 source [file join $here fit.tcl]
+source [file join $here files.tcl]
 
 set root [file dirname $here]
 set osdi [file join $root build va puflinear.osdi]
@@ -81,53 +82,23 @@ wrdata channel.dat u vout
 .end
 }
 
-# NETLIST
-proc slurp {path} {
-    if {![file exists $path]} {
-        error "model: no file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spit {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-# Project includes are read in place, so each deck stands alone in the run
-# folder.
-proc expand {text} {
-    set result {}
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> path] && [file pathtype $path] eq "relative"} {
-            lappend result [expand [slurp $path]]
-        } else {
-            lappend result $line
-        }
-    }
-    return [join $result "\n"]
-}
-
+# SIMULATION
 # The title stays the first line, then the corner's header and cells.
 proc circuit_deck {text} {
     global env
     set lines [split [string trimleft $text "\n"] "\n"]
     set title [lindex $lines 0]
-    return "$title\n.include $env(SIGNOFF_HEADER)\n[slurp $env(SIGNOFF_NETLIST)]\n[expand [join [lrange $lines 1 end] "\n"]]"
+    return "$title\n.include $env(SIGNOFF_HEADER)\n[files::slurp $env(SIGNOFF_NETLIST)]\n[files::expand [join [lrange $lines 1 end] "\n"]]"
 }
 
 proc simulate {folder name text} {
-    spit [file join $folder $name.sp] $text
+    files::spit [file join $folder $name.sp] $text
     if {[catch {exec sh -c "cd '$folder' && ngspice -b $name.sp > $name.log 2>&1"} message]} {
         error "model: ngspice failed on $name ($message), see [file join $folder $name.log]"
     }
-    set log [slurp [file join $folder $name.log]]
-    if {[regexp -line -nocase {^.*(error|no such vector|singular matrix|timestep too small|cannot compute).*$} $log line]} {
-        error "model: ngspice reported '[string trim $line]' on $name, see [file join $folder $name.log]"
+    set fault [files::ngspice_fault [files::slurp [file join $folder $name.log]]]
+    if {$fault ne ""} {
+        error "model: ngspice reported '$fault' on $name, see [file join $folder $name.log]"
     }
 }
 
@@ -164,7 +135,7 @@ proc check_osdi {} {
     if {![info exists env(SPICE_USERINIT_DIR)]} {
         error "model: SPICE_USERINIT_DIR is not set, so no start-up file loads the model"
     }
-    set init [slurp [file join $env(SPICE_USERINIT_DIR) .spiceinit]]
+    set init [files::slurp [file join $env(SPICE_USERINIT_DIR) .spiceinit]]
     if {![regexp -line {^\s*osdi\s+'?([^'\s]+)'?\s*$} $init -> path] || [file normalize $path] ne [file normalize $osdi]} {
         error "model: the start-up file does not load $osdi"
     }

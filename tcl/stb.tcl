@@ -1,6 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
 source [file join $here netlist.tcl]
+source [file join $here files.tcl]
 
 # LOOPS
 # Each cell is found by its block, its instance in the schematic, the block
@@ -27,33 +28,10 @@ set points(q) {m200 -0.2 0 0.0 p200 0.2}
 set points(tia) {m200 -0.2 m100 -0.1 0 0.0 p100 0.1 p200 0.2}
 
 # NETLIST
-proc slurp {path} {
-    if {![file exists $path]} {
-        error "stb: no file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-# Project includes are read in place; the kit's come with the header.
-proc expand {text} {
-    set result {}
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> path] && [file pathtype $path] eq "relative"} {
-            lappend result [expand [slurp $path]]
-        } else {
-            lappend result $line
-        }
-    }
-    return [join $result "\n"]
-}
-
 proc channel_text {} {
     global env
     set bench "vdd vdd 0 {vdd}\nvin src_p mid dc 0\n.include benches/fixture.spice\n"
-    return "[slurp $env(SIGNOFF_NETLIST)]\n[expand $bench]"
+    return "[files::slurp $env(SIGNOFF_NETLIST)]\n[files::expand $bench]"
 }
 
 # Opens net between a driver and a load, with the series source vinj_NAME
@@ -186,7 +164,7 @@ proc fingers {lines gate bulk drain scale} {
 # Width of the follower in um, summed over the follower instances of the
 # cell's schematic.
 proc follower_width {path} {
-    set parsed [netlist::parse [slurp $path]]
+    set parsed [netlist::parse [files::slurp $path]]
     if {![dict exists $parsed subckts fvfab]} {
         error "stb: no subcircuit fvfab in $path"
     }
@@ -413,9 +391,9 @@ proc run {kind} {
     if {[catch {exec sh -c "cd '$folder' && ngspice -b stb.sp > stb.log 2>&1"} message]} {
         error "stb: ngspice failed ($message), see [file join $folder stb.log]"
     }
-    set log [slurp [file join $folder stb.log]]
-    if {[regexp -line -nocase {^.*(error|no such vector|singular matrix|timestep too small).*$} $log line]} {
-        error "stb: ngspice reported '[string trim $line]', see [file join $folder stb.log]"
+    set fault [files::ngspice_fault [files::slurp [file join $folder stb.log]]]
+    if {$fault ne ""} {
+        error "stb: ngspice reported '$fault', see [file join $folder stb.log]"
     }
     set worst [dict create]
     foreach {name xnet ynet} $loops {

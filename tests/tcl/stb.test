@@ -6,14 +6,14 @@ set root [file dirname [file dirname $here]]
 set cases [file join $root tests cases]
 source [file join $root tcl stb.tcl]
 
-set flat [netlist::flatten [netlist::parse [slurp [file join $cases hierarchy.spice]]]]
+set flat [netlist::flatten [netlist::parse [files::slurp [file join $cases hierarchy.spice]]]]
 
 # Expands the named case files, read one after the other, after replacing
 # strings in their text (string map pairs).
 proc load_cases {names {edits {}}} {
     set text ""
     foreach name $names {
-        append text [slurp [file join $::cases $name]] "\n"
+        append text [files::slurp [file join $::cases $name]] "\n"
     }
     return [netlist::expand [netlist::parse [string map $edits $text]]]
 }
@@ -54,10 +54,6 @@ test open-freeze {a held loop gets its inductor and capacitor after the source} 
 test loads-none {a load pattern that matches nothing fails} -body {
     loads_on $flat xtop.mid {xtop.x9.*}
 } -returnCodes error -match glob -result {*nothing on*}
-
-test include-missing {a missing project include fails} -body {
-    expand ".include tests/cases/no_such_file.spice"
-} -returnCodes error -match glob -result {*no file*}
 
 # NET NAMES
 test net-port {a port of an expanded cell resolves to the net it joins} -body {

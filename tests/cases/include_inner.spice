@@ -1,0 +1,1 @@
+r2 b c 2k
