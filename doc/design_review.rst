@@ -186,7 +186,7 @@ schematic only, with an ideal 4 uA ``ib_core``.
        follower, swapped terminals, copy cascodes on the same gate, renamed
        devices, one finger missing, none found); ``stb_fvf`` on the
        extracted core.
-     - Every tcltest case passes (144 in all). On the extracted core the
+     - Every tcltest case passes (145 in all). On the extracted core the
        cut moves 6 fingers, 120 of 120 um, in each cell at every corner,
        and the margins are those of DR3.
    * - R3

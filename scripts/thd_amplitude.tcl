@@ -32,21 +32,16 @@ proc conditions {deck} {
     return [list $name $rest]
 }
 
-# Harmonics 2 to 9 split into even and odd orders, over the same window
-# that measure::thd_wave takes.
+# Harmonics 2 to 9 split into even and odd orders, over the window that
+# measure::thd_wave takes.
 proc even_dominates {path} {
     global frequency
     set table [measure::read_table $path]
-    set times [measure::column $table time]
-    set values [measure::column $table vout]
-    set samples {}
-    for {set index 0} {$index < 512} {incr index} {
-        lappend samples [measure::interp $times $values [expr {1e-3 + $index / (256.0 * $frequency)}]]
-    }
+    set amplitudes [measure::wave_harmonics [measure::column $table time] [measure::column $table vout] $frequency 1e-3 2]
     set even 0.0
     set odd 0.0
     set order 1
-    foreach amplitude [measure::harmonics $samples 2 9] {
+    foreach amplitude $amplitudes {
         if {$order > 1 && $order % 2 == 0} {
             set even [expr {$even + $amplitude * $amplitude}]
         } elseif {$order > 1} {
@@ -161,8 +156,7 @@ proc model_run {parameters amplitude} {
 proc run {} {
     global osdi amplitudes gds corner
     if {![file exists $osdi]} {
-        puts stderr "no $osdi, running make model"
-        exec make model >@ stderr 2>@ stderr
+        error "no $osdi (make model)"
     }
     if {![file exists $gds]} {
         error "no $gds (make layout)"

@@ -156,14 +156,18 @@ proc measure::thd_curve {xs ys center amplitude {harmonics 9}} {
 
 # THD OF A WAVEFORM
 # Resamples periods whole periods of frequency from start on.
-proc measure::thd_wave {times values frequency start periods {harmonics 9}} {
+proc measure::wave_harmonics {times values frequency start periods {harmonics 9}} {
     set perperiod 256
     set step [expr {1.0 / ($frequency * $perperiod)}]
     set samples {}
     for {set index 0} {$index < $perperiod * $periods} {incr index} {
         lappend samples [interp $times $values [expr {$start + $index * $step}]]
     }
-    return [thd_of [harmonics $samples $periods $harmonics]]
+    return [harmonics $samples $periods $harmonics]
+}
+
+proc measure::thd_wave {times values frequency start periods {harmonics 9}} {
+    return [thd_of [wave_harmonics $times $values $frequency $start $periods $harmonics]]
 }
 
 # SETTLING AFTER A RAMP

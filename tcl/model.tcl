@@ -128,31 +128,17 @@ proc model_deck {parameters} {
         ".end"] "\n"]
 }
 
-# Signoff's start-up file loads the compiled model for every run, this one
-# included.
-proc check_osdi {} {
-    global env osdi
-    if {![info exists env(SPICE_USERINIT_DIR)]} {
-        error "model: SPICE_USERINIT_DIR is not set, so no start-up file loads the model"
-    }
-    set init [files::slurp [file join $env(SPICE_USERINIT_DIR) .spiceinit]]
-    if {![regexp -line {^\s*osdi\s+'?([^'\s]+)'?\s*$} $init -> path] || [file normalize $path] ne [file normalize $osdi]} {
-        error "model: the start-up file does not load $osdi"
-    }
-    if {![file exists $osdi]} {
-        error "model: no compiled model $osdi (make model)"
-    }
-}
-
 # RUN
 proc run {} {
-    global env span sweep core_deck tia_deck channel_deck
+    global env osdi span sweep core_deck tia_deck channel_deck
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
         if {![info exists env($name)]} {
             error "model: $name is not set"
         }
     }
-    check_osdi
+    if {![file exists $osdi]} {
+        error "model: no compiled model $osdi (make model)"
+    }
     set folder $env(SIGNOFF_DIR)
 
     # BLOCK RUNS

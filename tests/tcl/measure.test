@@ -100,6 +100,16 @@ test thd-wave {one percent of third harmonic on a 1 kHz sine} -body {
     measure::thd_wave $times $values 1e3 1e-3 2
 } -match near -result {1.0 0.01}
 
+test wave-harmonics {a second harmonic lands in the second bin, not the third} -body {
+    set times {}; set values {}
+    for {set index 0} {$index <= 4000} {incr index} {
+        set t [expr {$index * 1e-6}]
+        lappend times $t
+        lappend values [expr {0.8 + 0.5 * sin(2 * acos(-1) * 1e3 * $t) + 0.01 * sin(4 * acos(-1) * 1e3 * $t)}]
+    }
+    lmap amplitude [measure::wave_harmonics $times $values 1e3 1e-3 2 3] {format %.4f $amplitude}
+} -result {0.5000 0.0100 0.0000}
+
 # SETTLING
 proc settling {tau final start} {
     set times {}; set values {}
