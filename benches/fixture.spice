@@ -6,8 +6,15 @@ vmid mid 0 {vexc/2}
 rp src_p inp 10k noisy=0
 rm mid inm 10k noisy=0
 
+* GAIN RANGE
+* Both control inputs sit on vss in range 0 and on vdd in range 1. A deck
+* that runs both sets range1 with alterparam and reset.
+.param range1=0
+vhi hi_on 0 {range1*vdd}
+vlo lo_off 0 {range1*vdd}
+
 * REFERENCE AND LOAD
 vrefsrc vref 0 {vref}
-xdut vdd 0 inp inm vref out puflinear
+xdut vdd 0 inp inm vref out hi_on lo_off puflinear
 cload out 0 5p
 .include spice/puflinear.spice

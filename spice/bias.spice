@@ -17,9 +17,7 @@ XR4 r3 r4 vss sky130_fd_pr__res_high_po_1p41 l=20.5
 XR5 r4 vss vss sky130_fd_pr__res_high_po_1p41 l=20.5
 
 * CASCODE BIAS
-* At the cold corners vc bottoms out near vss and XM6 leaves saturation. That
-* is harmless because the output mirrors still keep 0.25 V of VSD there.
-XM5 vc vc vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=10 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ low W/L sets vc 0.4 V or more below vp
+XM5 vc vc vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ W/L 0.16 keeps vc 0.15 V or more above vss at 1.6 V and leaves XM10 its VSD
 XM6 vc vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half of XM1, 1 uA
 
 * START-UP
@@ -32,12 +30,12 @@ XM9 vp su vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.5
 * OUTPUT TO GM_CORE
 XM10A pc1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ two units of XM4 give 4 uA
 XM10B pc1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM11 ib_core vc pc1 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode for output resistance
+XM11 ib_core vc pc1 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ cascode, wide for a low VSG above XM10
 
 * OUTPUT TO TIA
 XM12A pc2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ two units of XM4 give 4 uA
 XM12B pc2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM13 ib_tia vc pc2 vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode for output resistance
+XM13 ib_tia vc pc2 vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ cascode, wide for a low VSG above XM12
 
 * WIRE LOADS
 Cw_vp vp vss 20f $ six gates

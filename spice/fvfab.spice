@@ -1,4 +1,4 @@
-.subckt fvfab vdd vss in a d g vbp vbq vqn vcp
+.subckt fvfab vdd vss in a f d g vbp vbq vqn vcp
 
 * Matched devices are split into halves A and B of unit fingers, as drawn.
 * Junction geometry is per finger with shared inner diffusions.
@@ -8,12 +8,14 @@ XM2A d in a a sky130_fd_pr__nfet_01v8_lvt w=60 l=2 nf=3 ad=11.6 as=11.6 pd=81.16
 XM2B d in a a sky130_fd_pr__nfet_01v8_lvt w=60 l=2 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16   ; 240 um2 in all for offset
 
 * CLASS AB SINK AND SOURCE
-XM1A a g vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=4 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16   ; W/L 30 in all, weak inversion at the 16 uA peak
-XM1B a g vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=4 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16   ; 480 um2 in all to match its copy
+* Their drains meet on f, the force side of the cell, which reaches R through
+* its own switch, so the follower's source a senses the tap.
+XM1A f g vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=4 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16   ; W/L 30 in all, weak inversion at the 16 uA peak
+XM1B f g vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=4 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16   ; 480 um2 in all to match its copy
 XM3A s3 d vdd vdd sky130_fd_pr__pfet_01v8 w=600.04 l=0.18 nf=28 ad=87.0058 as=93.2205 pd=608.16 ps=651.6   ; 56 units of 21.43 um with B, short L for headroom
 XM3B s3 d vdd vdd sky130_fd_pr__pfet_01v8 w=600.04 l=0.18 nf=28 ad=87.0058 as=93.2205 pd=608.16 ps=651.6   ; 216 um2 in all to match its copy
-XM3CA a vcp s3 vdd sky130_fd_pr__pfet_01v8 w=150.01 l=0.5 nf=7 ad=24.8588 as=24.8588 pd=173.76 ps=173.76   ; L 0.5 for output resistance, same density as the copy cascodes
-XM3CB a vcp s3 vdd sky130_fd_pr__pfet_01v8 w=150.01 l=0.5 nf=7 ad=24.8588 as=24.8588 pd=173.76 ps=173.76
+XM3CA f vcp s3 vdd sky130_fd_pr__pfet_01v8 w=150.01 l=0.5 nf=7 ad=24.8588 as=24.8588 pd=173.76 ps=173.76   ; L 0.5 for output resistance, same density as the copy cascodes
+XM3CB f vcp s3 vdd sky130_fd_pr__pfet_01v8 w=150.01 l=0.5 nf=7 ad=24.8588 as=24.8588 pd=173.76 ps=173.76
 
 * FOLLOWER CURRENT AND IB2 COPY
 XM11FA d vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74   ; If, 4:1 of the vbp diode in 8 um fingers
@@ -36,7 +38,7 @@ XCBAT1 d g sky130_fd_pr__cap_mim_m3_1 w=30 l=30   ; 2 x 2 units, 1.5x the gate l
 XCBAT2 d g sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCBAT3 d g sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCBAT4 d g sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XM12 g vqn vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; IB2 sink, 2:1 of the vqn diode
+XM12 g vqn vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; IB2 sink, 2:1 of the vqn diode
 
 * COMPENSATION
 XCC d vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20   ; 0.8 pF, with the copy gates puts the crossover near 3 MHz at the class AB peak

@@ -4,7 +4,7 @@
 * out the follower slope (0.988, from M2 output conductance) and keeps the
 * quiescent currents cancelled. A copy of M3 has 57 units of 21.43 um against
 * the cell's 56, the 57th a single centre finger. A copy of M1 keeps the cell's
-* 20 um fingers and is 3.89 um long against 4.00 um, because the current of
+* 20 um fingers and is 3.905 um long against 4.00 um, because the current of
 * this device goes as about L^-0.6 near 4 um. Devices are split
 * into halves A and B, with per-finger junction geometry and shared inner
 * diffusions.
@@ -15,22 +15,22 @@ XMN3B n3 d_n vdd vdd sky130_fd_pr__pfet_01v8 w=600.04 l=0.18 nf=28 ad=87.0058 as
 XMN3M n3 d_n vdd vdd sky130_fd_pr__pfet_01v8 w=21.43 l=0.18 nf=1 ad=6.2147 as=6.2147 pd=43.44 ps=43.44   ; trim unit at the centre
 XMN3CA sum vcp n3 vdd sky130_fd_pr__pfet_01v8 w=150.01 l=0.5 nf=7 ad=24.8588 as=24.8588 pd=173.76 ps=173.76   ; same cascode as M3C, so n3 sits at s3
 XMN3CB sum vcp n3 vdd sky130_fd_pr__pfet_01v8 w=150.01 l=0.5 nf=7 ad=24.8588 as=24.8588 pd=173.76 ps=173.76
-XMN1A n1 g_n vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=3.89 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16   ; copy of M1 of N, trimmed by length
-XMN1B n1 g_n vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=3.89 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16
-XMN1CA sum inm n1 n1 sky130_fd_pr__nfet_01v8_lvt w=180 l=2 nf=9 ad=29 as=29 pd=202.9 ps=202.9   ; 3x the follower in an isolated p-well, holds n1 at a_n
-XMN1CB sum inm n1 n1 sky130_fd_pr__nfet_01v8_lvt w=180 l=2 nf=9 ad=29 as=29 pd=202.9 ps=202.9
+XMN1A n1 g_n vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=3.905 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16   ; copy of M1 of N, trimmed by length
+XMN1B n1 g_n vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=3.905 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16
+XMN1CA sum inm n1 n1 sky130_fd_pr__nfet_01v8_lvt w=300 l=2 nf=15 ad=46.4 as=46.4 pd=324.64 ps=324.64   ; 5x the follower, for the copy current at the peak, in an isolated p-well
+XMN1CB sum inm n1 n1 sky130_fd_pr__nfet_01v8_lvt w=300 l=2 nf=15 ad=46.4 as=46.4 pd=324.64 ps=324.64
 
 * CELL P, M1 COPY INTO PMOS FLIP
-XMP1A p1 g_p vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=3.89 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16   ; copy of M1 of P, trimmed by length
-XMP1B p1 g_p vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=3.89 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16
-XMP1CA x inp p1 p1 sky130_fd_pr__nfet_01v8_lvt w=180 l=2 nf=9 ad=29 as=29 pd=202.9 ps=202.9   ; 3x the follower in an isolated p-well, holds p1 at a_p
-XMP1CB x inp p1 p1 sky130_fd_pr__nfet_01v8_lvt w=180 l=2 nf=9 ad=29 as=29 pd=202.9 ps=202.9
-XMFIA f1 x vdd vdd sky130_fd_pr__pfet_01v8 w=600.04 l=0.18 nf=28 ad=87.0058 as=93.2205 pd=608.16 ps=651.6   ; short L keeps x high enough for XMP1C
-XMFIB f1 x vdd vdd sky130_fd_pr__pfet_01v8 w=600.04 l=0.18 nf=28 ad=87.0058 as=93.2205 pd=608.16 ps=651.6
+XMP1A p1 g_p vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=3.905 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16   ; copy of M1 of P, trimmed by length
+XMP1B p1 g_p vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=3.905 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16
+XMP1CA x inp p1 p1 sky130_fd_pr__nfet_01v8_lvt w=300 l=2 nf=15 ad=46.4 as=46.4 pd=324.64 ps=324.64   ; 5x the follower, for the copy current at the peak, in an isolated p-well
+XMP1CB x inp p1 p1 sky130_fd_pr__nfet_01v8_lvt w=300 l=2 nf=15 ad=46.4 as=46.4 pd=324.64 ps=324.64
+XMFIA f1 x vdd vdd sky130_fd_pr__pfet_01v8 w=600.04 l=0.25 nf=28 ad=87.0058 as=93.2205 pd=608.16 ps=651.6   ; L 0.25 raises VSG, which the flip cascode needs at low current at the fast hot corners
+XMFIB f1 x vdd vdd sky130_fd_pr__pfet_01v8 w=600.04 l=0.25 nf=28 ad=87.0058 as=93.2205 pd=608.16 ps=651.6
 XMFICA x vcp f1 vdd sky130_fd_pr__pfet_01v8 w=150.01 l=0.5 nf=7 ad=24.8588 as=24.8588 pd=173.76 ps=173.76
 XMFICB x vcp f1 vdd sky130_fd_pr__pfet_01v8 w=150.01 l=0.5 nf=7 ad=24.8588 as=24.8588 pd=173.76 ps=173.76
-XMFOA f2 x vdd vdd sky130_fd_pr__pfet_01v8 w=600.04 l=0.18 nf=28 ad=87.0058 as=93.2205 pd=608.16 ps=651.6   ; 216 um2 pair for 1.2 % matching
-XMFOB f2 x vdd vdd sky130_fd_pr__pfet_01v8 w=600.04 l=0.18 nf=28 ad=87.0058 as=93.2205 pd=608.16 ps=651.6
+XMFOA f2 x vdd vdd sky130_fd_pr__pfet_01v8 w=600.04 l=0.25 nf=28 ad=87.0058 as=93.2205 pd=608.16 ps=651.6   ; 216 um2 pair for 1.2 % matching
+XMFOB f2 x vdd vdd sky130_fd_pr__pfet_01v8 w=600.04 l=0.25 nf=28 ad=87.0058 as=93.2205 pd=608.16 ps=651.6
 XMFOCA sum vcp f2 vdd sky130_fd_pr__pfet_01v8 w=150.01 l=0.5 nf=7 ad=24.8588 as=24.8588 pd=173.76 ps=173.76   ; f2 follows f1 whatever the sum voltage
 XMFOCB sum vcp f2 vdd sky130_fd_pr__pfet_01v8 w=150.01 l=0.5 nf=7 ad=24.8588 as=24.8588 pd=173.76 ps=173.76
 

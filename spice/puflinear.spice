@@ -1,9 +1,9 @@
-.subckt puflinear vdd vss inp inm vref out
+.subckt puflinear vdd vss inp inm vref out hi_on lo_off
 
 * BLOCKS
 xbias vdd vss ib_core ib_tia bias
 xquiescent vdd vss vref ib_core vbp vbq vqn vcp quiescent
-xgm vdd vss inp inm sum vbp vbq vqn vcp gm_core
+xgm vdd vss inp inm sum vbp vbq vqn vcp hi_on lo_off gm_core
 xtia vdd vss sum vref out ib_tia tia
 
 * WIRE LOADS

@@ -1,7 +1,7 @@
 .subckt quiescent vdd vss vref ib_core vbp vbq vqn vcp
 
 * REPLICA CELL
-XQ vdd vss vref a_q d_q g_q vbp vbq vqn vcp fvfab   ; replica for the quiescent-current servo, a_q unloaded
+XQ vdd vss vref a_q a_q d_q g_q vbp vbq vqn vcp fvfab   ; replica for the quiescent-current servo, a_q unloaded
 XCCQ1 d_q vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25   ; 5 pF in 2 x 2 units, since Q has no copies on d_q and no R on a_q
 XCCQ2 d_q vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCCQ3 d_q vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -18,11 +18,14 @@ XMBP vbp ib_core vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58
 XMPBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; long L, weak inversion, so M11F stays saturated on 0.25 V
 
 * CASCODE BIAS
-* The triode-edge replica XMCR sits below a cascode replica at the M3C current density,
-* so every short PMOS under a vcp cascode keeps about 0.15 V of VSD over corners.
+* The VSD left to the short PMOS under the vcp cascodes is the drop of XRCR and
+* the triode device XMCR. XMCR is short, so its drop grows at the cold corners,
+* where the flip pair needs it at its peak current. The fast hot corners cannot
+* take more, because the flip cascode's own VSD shrinks by the same amount.
 XMBC vcp ib_core vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCC vcp vcp cr vdd sky130_fd_pr__pfet_01v8 w=75 l=0.5 ad=21.75 as=21.75 pd=150.58 ps=150.58
-XMCR cr vcp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; W/L 1/37 of XMCC sets the VSD
+XMCC vcp vcp cr vdd sky130_fd_pr__pfet_01v8 w=75 l=0.5 ad=21.75 as=21.75 pd=150.58 ps=150.58   ; M3C current density
+XMCR cr vcp rcr vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.25 ad=0.174 as=0.174 pd=1.78 ps=1.78   ; triode, L 0.25 for the steeper threshold shift with temperature
+XRCR vdd rcr vss sky130_fd_pr__res_high_po_0p35 l=110   ; about 110 mV at 1 uA
 
 * SERVO REFERENCE, 125 NA INTO X
 XMBS sr ib_core vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -67,8 +70,8 @@ XRS8 rs7 rs8 vss sky130_fd_pr__res_high_po_0p35 l=60
 XRS9 rs8 rs9 vss sky130_fd_pr__res_high_po_0p35 l=60
 XRS10 rs9 ts vss sky130_fd_pr__res_high_po_0p35 l=60
 XMT vqn x ts vdd sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; short L keeps x above 0.6 V at the slow corner
-XMQN vqn vqn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; IB2/2
-XM12B vbq vqn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQN vqn vqn vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; IB2/2
+XM12B vbq vqn vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPBQ vbq vbq vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * WIRE LOADS

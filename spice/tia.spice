@@ -27,15 +27,25 @@ XMN out ib_tia vss vss sky130_fd_pr__nfet_01v8 w=70 l=1 nf=14 ad=10.15 as=11.6 p
 
 * COMPENSATION
 XRZ n1 cz vss sky130_fd_pr__res_high_po_1p41 l=20.5 ; 5 kOhm, above 1/gm of XMP at its lowest current
-XCC cz out sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; about 10 pF, sets the loop crossover near 1.6 MHz
+XCC1 cz out sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58 ; about 10 pF in 2 x 3 units, sets the loop crossover near 1.6 MHz
+XCC2 cz out sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+XCC3 cz out sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+XCC4 cz out sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+XCC5 cz out sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
+XCC6 cz out sky130_fd_pr__cap_mim_m3_1 w=28.58 l=28.58
 
 * FEEDBACK
-* Rf is five separate unit resistors, 25 kOhm, to ratio with the four of gm_core
-XRF1 sum rf1 vss sky130_fd_pr__res_high_po_1p41 l=20.5
-XRF2 rf1 rf2 vss sky130_fd_pr__res_high_po_1p41 l=20.5
-XRF3 rf2 rf3 vss sky130_fd_pr__res_high_po_1p41 l=20.5
-XRF4 rf3 rf4 vss sky130_fd_pr__res_high_po_1p41 l=20.5
-XRF5 rf4 out vss sky130_fd_pr__res_high_po_1p41 l=20.5
+* Rf is ten separate 2.5 kOhm units, 25 kOhm, the unit of the R string in gm_core
+XRF1 sum rf1 vss sky130_fd_pr__res_high_po_1p41 l=9.65
+XRF2 rf1 rf2 vss sky130_fd_pr__res_high_po_1p41 l=9.65
+XRF3 rf2 rf3 vss sky130_fd_pr__res_high_po_1p41 l=9.65
+XRF4 rf3 rf4 vss sky130_fd_pr__res_high_po_1p41 l=9.65
+XRF5 rf4 rf5 vss sky130_fd_pr__res_high_po_1p41 l=9.65
+XRF6 rf5 rf6 vss sky130_fd_pr__res_high_po_1p41 l=9.65
+XRF7 rf6 rf7 vss sky130_fd_pr__res_high_po_1p41 l=9.65
+XRF8 rf7 rf8 vss sky130_fd_pr__res_high_po_1p41 l=9.65
+XRF9 rf8 rf9 vss sky130_fd_pr__res_high_po_1p41 l=9.65
+XRF10 rf9 out vss sky130_fd_pr__res_high_po_1p41 l=9.65
 XCF sum out sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; about 0.3 pF, zero against Rf and the sum capacitance
 
 * WIRE LOADS
@@ -43,6 +53,6 @@ Cw_tail tail vss 10f ; pair common source
 Cw_d1 d1 vss 10f ; mirror gate line
 Cw_n1 n1 vss 15f ; first-stage output to XMP and XRZ
 Cw_cz cz vss 5f ; XRZ to XCC
-Cw_rf rf2 vss 5f ; Rf chain midpoint
+Cw_rf rf5 vss 5f ; Rf chain midpoint
 
 .ends tia

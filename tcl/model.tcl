@@ -10,7 +10,8 @@ set sweep "-0.2 0.2 0.01"
 
 # BLOCK DECKS
 # The core drives the transimpedance stage through a current probe, so sum
-# sits where the stage's input holds it.
+# sits where the stage's input holds it. The model is fitted in range 0, so
+# the core's range inputs sit on vss.
 set core_deck {
 Puflinear core transconductance for the model
 vdd vdd 0 {vdd}
@@ -21,7 +22,7 @@ rm mid inm 10k
 vrefsrc vref 0 {vref}
 xbias vdd 0 ib_core ib_tia bias
 xquiescent vdd 0 vref ib_core vbp vbq vqn vcp quiescent
-xgm vdd 0 inp inm sum vbp vbq vqn vcp gm_core
+xgm vdd 0 inp inm sum vbp vbq vqn vcp 0 0 gm_core
 vsum sum sum_tia 0
 xtia vdd 0 sum_tia vref out ib_tia tia
 cload out 0 5p

@@ -5,38 +5,52 @@ proc figure {name value {format %.6g}} {
 }
 
 # DC TRANSFER CURVE
-proc post_dc {folder} {
-    set table [measure::read_table [file join $folder dc.dat]]
+# Range 0 is judged over +-200 mV at 2.5 V/V, range 1 over +-50 mV at 10 V/V.
+# The pass figure of each range needs gain within 3 % and THD of the curve
+# at most 0.5 %.
+proc dc_figures {file span nominal suffix} {
+    set table [measure::read_table $file]
     set vref [lindex [measure::column $table vrefv] 0]
     set xs {}; set ys {}
     foreach vin [measure::column $table vdiff] out [measure::column $table vout] {
-        if {abs($vin) <= 0.2 + 1e-9} {
+        if {abs($vin) <= $span + 1e-9} {
             lappend xs $vin
             lappend ys $out
         }
     }
     if {[llength $xs] < 21} {
-        error "post dc: the sweep does not cover -200 to +200 mV"
+        error "post dc: the sweep in [file tail $file] does not cover -$span to +$span V"
     }
     lassign [measure::linfit $xs $ys] gain intercept
     set offset_mv [expr {1000.0 * ($intercept - $vref) / $gain}]
-    set thd [measure::thd_curve [measure::column $table vdiff] [measure::column $table vout] 0.0 0.2]
-    set pass [expr {$gain >= 2.425 && $gain <= 2.575 && $thd <= 0.5 ? 1 : 0}]
-    figure gain $gain %.5f
-    figure offset_mv $offset_mv %.4f
-    figure thd_dc_pct $thd %.5f
-    figure pass $pass %d
+    set thd [measure::thd_curve [measure::column $table vdiff] [measure::column $table vout] 0.0 $span]
+    set pass [expr {abs($gain / $nominal - 1.0) <= 0.03 && $thd <= 0.5 ? 1 : 0}]
+    figure gain$suffix $gain %.5f
+    figure offset${suffix}_mv $offset_mv %.4f
+    figure thd_dc${suffix}_pct $thd %.5f
+    figure pass$suffix $pass %d
+}
+
+proc post_dc {folder} {
+    dc_figures [file join $folder dc.dat] 0.2 2.5 ""
+    dc_figures [file join $folder dc_r1.dat] 0.05 10.0 _r1
 }
 
 # TRANSIENT DISTORTION
+# Range 0 in thd.dat, range 1 in thd_r1.dat, both from the same run.
 proc post_thd {folder} {
-    set table [measure::read_table [file join $folder thd.dat]]
-    set thd [measure::thd_wave [measure::column $table time] [measure::column $table vout] 1e3 1e-3 2]
-    figure thd_pct $thd %.5f
+    foreach {file suffix} {thd.dat "" thd_r1.dat _r1} {
+        set table [measure::read_table [file join $folder $file]]
+        set thd [measure::thd_wave [measure::column $table time] [measure::column $table vout] 1e3 1e-3 2]
+        figure thd${suffix}_pct $thd %.5f
+    }
 }
 
 # START-UP
-# Columns other than time are currents with a design value of 4 uA each.
+# Columns other than time are currents with a design value of 4 uA each, or,
+# named vsg*, M3 source-gate voltages of P and N with a design value of
+# 0.3 V (they settle at 0.31, 0.50 and 0.73 V at ff, tt and ss), so that a
+# cell left with no current (vsg near 0) reads the run length.
 proc post_startup {folder} {
     set table [measure::read_table [file join $folder startup.dat]]
     set times [measure::column $table time]
@@ -46,19 +60,24 @@ proc post_startup {folder} {
         foreach value [measure::column $table $name] {
             lappend values [expr {abs($value)}]
         }
-        set t90 [measure::t90 $times $values 1e-3 4e-6]
+        if {[string match vsg* $name]} {
+            set t90 [measure::t90 $times $values 1e-3 0.3]
+            figure final_${name}_v [lindex $values end] %.4f
+        } else {
+            set t90 [measure::t90 $times $values 1e-3 4e-6]
+            figure final_${name}_ua [expr {1e6 * [lindex $values end]}] %.4f
+        }
         figure t90_${name}_us $t90 %.3f
-        figure final_${name}_ua [expr {1e6 * [lindex $values end]}] %.4f
         lappend worst $t90
     }
     figure t90_us [measure::worst max $worst] %.3f
 }
 
 # NOISE CONTRIBUTIONS
-# Lists the largest output-noise generators, referred to the input, in a
-# table beside the run. Prints nothing judged but the total.
-proc post_noise {folder} {
-    set handle [open [file join $folder noise_devices.txt] r]
+# Lists the output-noise generators of each range, referred to the input, in
+# a table beside the run. Judged figures come from the deck, not from here.
+proc noise_values {path} {
+    set handle [open $path r]
     set text [read $handle]
     close $handle
     set values [dict create]
@@ -69,9 +88,18 @@ proc post_noise {folder} {
     }
     foreach needed {inoise_spectrum onoise_spectrum} {
         if {![dict exists $values $needed]} {
-            error "post noise: no $needed in noise_devices.txt"
+            error "post noise: no $needed in [file tail $path]"
         }
     }
+    if {[dict get $values inoise_spectrum] <= 0} {
+        error "post noise: inoise_spectrum is not positive in [file tail $path]"
+    }
+    return $values
+}
+
+# Device totals in nV/rtHz at the input, largest first. A device's own
+# generators (id, 1overf and the like) are left out, only its total is kept.
+proc noise_rows {values} {
     set gain [expr {[dict get $values onoise_spectrum] / [dict get $values inoise_spectrum]}]
     set rows {}
     set generators {1overf id igb igd igs rbdb rbpb rbpd rbps rbsb rd rg rs}
@@ -82,15 +110,61 @@ proc post_noise {folder} {
             lappend rows [list $device [expr {1e9 * $value / $gain}]]
         }
     }
-    set rows [lsort -real -decreasing -index 1 $rows]
-    set handle [open [file join $folder noise_contributions.txt] w]
-    puts $handle "device input-referred nV/rtHz at 10 kHz"
-    foreach row $rows {
-        puts $handle [format "%s %.3f" {*}$row]
+    if {[llength $rows] == 0} {
+        error "post noise: no device contributions"
     }
-    close $handle
-    foreach row [lrange $rows 0 7] {
-        puts [format "contribution %s %.2f nV/rtHz" {*}$row]
+    return [lsort -real -decreasing -index 1 $rows]
+}
+
+# Root sum of squares over the instances of one device of cell P, found by
+# their schematic names (xm11fa, xm11fb).
+proc cell_p_noise {rows instances} {
+    set sum 0.0
+    foreach instance $instances {
+        set pattern [format {^m\.xdut\.xgm\.xp\.%s\.m[^.]+$} $instance]
+        set found 0
+        foreach row $rows {
+            if {[regexp $pattern [lindex $row 0]]} {
+                set sum [expr {$sum + [lindex $row 1] ** 2}]
+                incr found
+            }
+        }
+        if {$found != 1} {
+            error "post noise: $found contributions of xdut.xgm.xp.$instance"
+        }
+    }
+    return [expr {sqrt($sum)}]
+}
+
+proc post_noise {folder} {
+    set tables [dict create]
+    foreach {range file table} {0 noise_devices.txt noise_contributions.txt 1 noise_devices_r1.txt noise_contributions_r1.txt} {
+        set rows [noise_rows [noise_values [file join $folder $file]]]
+        dict set tables $range $rows
+        set handle [open [file join $folder $table] w]
+        puts $handle "device input-referred nV/rtHz at 10 kHz in range $range"
+        foreach row $rows {
+            puts $handle [format "%s %.3f" {*}$row]
+        }
+        close $handle
+        foreach row [lrange $rows 0 7] {
+            puts [format "contribution in range %d %s %.2f nV/rtHz" $range {*}$row]
+        }
+    }
+
+    # CELL P IN BOTH RANGES
+    # The extracted core is flat and renumbered, so the sources of cell P
+    # can be picked out on the schematic only.
+    if {[lsearch -regexp [lmap row [dict get $tables 0] {lindex $row 0}] {^m\.xdut\.xgm\.xp\.}] < 0} {
+        puts "cell P sources: not named in this netlist, run on the schematic"
+        return
+    }
+    foreach {name instances} {m12 xm12 m11f {xm11fa xm11fb} m11b xm11b m2 {xm2a xm2b}} {
+        set low [cell_p_noise [dict get $tables 0] $instances]
+        set high [cell_p_noise [dict get $tables 1] $instances]
+        figure noise_p_${name}_nv $low %.3f
+        figure noise_p_${name}_r1_nv $high %.3f
+        figure noise_p_${name}_ratio [expr {$high / $low}] %.4f
     }
 }
 

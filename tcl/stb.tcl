@@ -21,11 +21,14 @@ set servo {
     drivers {xdut.xquiescent.xmqn xdut.xquiescent.xmt}
 }
 set tia_net out
-set tia_loads {xdut.xtia.xrf5 xdut.xtia.xcf*}
+set tia_loads {xdut.xtia.xrf10 xdut.xtia.xcf*}
 
-set points(fvf) {m200 -0.2 0 0.0 p200 0.2}
-set points(q) {m200 -0.2 0 0.0 p200 0.2}
-set points(tia) {m200 -0.2 m100 -0.1 0 0.0 p100 0.1 p200 0.2}
+# POINTS
+# Input points by gain range. The FVF loops are measured in both ranges,
+# range 1 after alterparam and reset in the same run, so it keeps the sample.
+set points(fvf) {0 {m200 -0.2 0 0.0 p200 0.2} 1 {r1_m50 -0.05 r1_0 0.0 r1_p50 0.05}}
+set points(q) {0 {m200 -0.2 0 0.0 p200 0.2}}
+set points(tia) {0 {m200 -0.2 m100 -0.1 0 0.0 p100 0.1 p200 0.2}}
 
 # NETLIST
 proc channel_text {} {
@@ -267,15 +270,36 @@ proc servo_cut {flat aliases servo} {
     return [dict create net $net moved $moved]
 }
 
+# Every pattern must reach the net, or a renamed element would leave the
+# loop partly closed.
 proc loads_on {flat net patterns} {
     set found {}
     foreach pattern $patterns {
-        lappend found {*}[netlist::terminals $flat $net $pattern]
-    }
-    if {[llength $found] == 0} {
-        error "stb: nothing on $net matches $patterns"
+        set terminals [netlist::terminals $flat $net $pattern]
+        if {[llength $terminals] == 0} {
+            error "stb: nothing on $net matches $pattern"
+        }
+        lappend found {*}$terminals
     }
     return [lsort -unique $found]
+}
+
+# Worst margin of one loop in each range, keyed p in range 0 and p_r1 in
+# range 1. Every point of the range must have its margin.
+proc range_worst {points name margins} {
+    set worst [dict create]
+    foreach {range pairs} $points {
+        set key [expr {$range == 0 ? $name : "${name}_r$range"}]
+        set values {}
+        foreach {label value} $pairs {
+            if {![dict exists $margins $label]} {
+                error "stb: no margin of $name at $label"
+            }
+            lappend values [dict get $margins $label]
+        }
+        dict set worst $key [measure::worst min $values]
+    }
+    return $worst
 }
 
 # DECK
@@ -290,32 +314,40 @@ proc write_deck {path flat loops points frozen} {
     puts $handle ".control"
     puts $handle "set wr_singlescale"
     puts $handle "set wr_vecnames"
-    foreach {label value} $points {
-        puts $handle "alter vin dc = $value"
-        foreach {name xnet ynet} $loops {
-            set hold [expr {[dict exists $frozen $name] ? [dict get $frozen $name] : {}}]
-            foreach other $hold {
-                puts $handle "alter lfreeze_$other = 1e9"
-                puts $handle "alter cfreeze_$other = 1"
-            }
-            puts $handle "alter vinj_$name acmag = 1"
-            puts $handle "alter iinj_$name acmag = 0"
-            puts $handle "ac dec 20 10 1g"
-            puts $handle "let vxre = real(v($xnet))"
-            puts $handle "let vxim = imag(v($xnet))"
-            puts $handle "let vyre = real(v($ynet))"
-            puts $handle "let vyim = imag(v($ynet))"
-            puts $handle "wrdata ${name}_${label}_v.dat vxre vxim vyre vyim"
-            puts $handle "alter vinj_$name acmag = 0"
-            puts $handle "alter iinj_$name acmag = 1"
-            puts $handle "ac dec 20 10 1g"
-            puts $handle "let ivre = real(i(vinj_$name))"
-            puts $handle "let ivim = imag(i(vinj_$name))"
-            puts $handle "wrdata ${name}_${label}_i.dat ivre ivim"
-            puts $handle "alter iinj_$name acmag = 0"
-            foreach other $hold {
-                puts $handle "alter lfreeze_$other = 1e-12"
-                puts $handle "alter cfreeze_$other = 1e-18"
+    set first 1
+    foreach {range pairs} $points {
+        if {!$first} {
+            puts $handle "alterparam range1=$range"
+            puts $handle "reset"
+        }
+        set first 0
+        foreach {label value} $pairs {
+            puts $handle "alter vin dc = $value"
+            foreach {name xnet ynet} $loops {
+                set hold [expr {[dict exists $frozen $name] ? [dict get $frozen $name] : {}}]
+                foreach other $hold {
+                    puts $handle "alter lfreeze_$other = 1e9"
+                    puts $handle "alter cfreeze_$other = 1"
+                }
+                puts $handle "alter vinj_$name acmag = 1"
+                puts $handle "alter iinj_$name acmag = 0"
+                puts $handle "ac dec 20 10 1g"
+                puts $handle "let vxre = real(v($xnet))"
+                puts $handle "let vxim = imag(v($xnet))"
+                puts $handle "let vyre = real(v($ynet))"
+                puts $handle "let vyim = imag(v($ynet))"
+                puts $handle "wrdata ${name}_${label}_v.dat vxre vxim vyre vyim"
+                puts $handle "alter vinj_$name acmag = 0"
+                puts $handle "alter iinj_$name acmag = 1"
+                puts $handle "ac dec 20 10 1g"
+                puts $handle "let ivre = real(i(vinj_$name))"
+                puts $handle "let ivim = imag(i(vinj_$name))"
+                puts $handle "wrdata ${name}_${label}_i.dat ivre ivim"
+                puts $handle "alter iinj_$name acmag = 0"
+                foreach other $hold {
+                    puts $handle "alter lfreeze_$other = 1e-12"
+                    puts $handle "alter cfreeze_$other = 1e-18"
+                }
             }
         }
     }
@@ -397,25 +429,30 @@ proc run {kind} {
     }
     set worst [dict create]
     foreach {name xnet ynet} $loops {
-        foreach {label value} $points($kind) {
-            lassign [margin $folder $name $label] pm crossover
-            puts [format "pm_%s_%s_deg = %.2f" $name $label $pm]
-            puts [format "ugf_%s_%s_mhz = %.4f" $name $label [expr {$crossover / 1e6}]]
-            dict lappend worst $name $pm
+        set margins [dict create]
+        foreach {range pairs} $points($kind) {
+            foreach {label value} $pairs {
+                lassign [margin $folder $name $label] pm crossover
+                puts [format "pm_%s_%s_deg = %.2f" $name $label $pm]
+                puts [format "ugf_%s_%s_mhz = %.4f" $name $label [expr {$crossover / 1e6}]]
+                dict set margins $label $pm
+            }
         }
+        set worst [dict merge $worst [range_worst $points($kind) $name $margins]]
     }
     switch -- $kind {
         fvf {
-            puts [format "pm_p_deg = %.2f" [measure::worst min [dict get $worst p]]]
-            puts [format "pm_n_deg = %.2f" [measure::worst min [dict get $worst n]]]
+            foreach key {p n p_r1 n_r1} {
+                puts [format "pm_%s_deg = %.2f" $key [dict get $worst $key]]
+            }
         }
         q {
-            puts [format "pm_servo_deg = %.2f" [measure::worst min [dict get $worst servo]]]
-            puts [format "pm_qloop_deg = %.2f" [measure::worst min [dict get $worst q]]]
-            puts [format "pm_deg = %.2f" [measure::worst min [concat [dict get $worst servo] [dict get $worst q]]]]
+            puts [format "pm_servo_deg = %.2f" [dict get $worst servo]]
+            puts [format "pm_qloop_deg = %.2f" [dict get $worst q]]
+            puts [format "pm_deg = %.2f" [measure::worst min [list [dict get $worst servo] [dict get $worst q]]]]
         }
         tia {
-            puts [format "pm_deg = %.2f" [measure::worst min [dict get $worst tia]]]
+            puts [format "pm_deg = %.2f" [dict get $worst tia]]
         }
     }
 }

@@ -23,6 +23,27 @@ XLR tb tb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 set num_threads=1
 save v(vdd) i(vdd) i(vmc) i(vmt) i(vob) v(lc) v(xbias.su) v(xbias.vc) v(xbias.pc1)
 save @m.xbias.xm9.msky130_fd_pr__nfet_01v8[id] @m.xbias.xm7.msky130_fd_pr__pfet_01v8[id]
+
+* MARGIN TABLE
+* One record a device: figure name, model and instance. Every device listed
+* must saturate, and its VDS - VDSAT is read at the end of the ramp run.
+set devices = ( xm1 nfet_01v8 xbias.xm1 xm2a nfet_01v8 xbias.xm2a xm2b nfet_01v8 xbias.xm2b )
+set devices = ( $devices xm2c nfet_01v8 xbias.xm2c xm2d nfet_01v8 xbias.xm2d )
+set devices = ( $devices xm3 pfet_01v8 xbias.xm3 xm4 pfet_01v8 xbias.xm4 )
+set devices = ( $devices xm5 pfet_01v8 xbias.xm5 xm6 nfet_01v8 xbias.xm6 )
+set devices = ( $devices xm10a pfet_01v8 xbias.xm10a xm10b pfet_01v8 xbias.xm10b xm11 pfet_01v8 xbias.xm11 )
+set devices = ( $devices xm12a pfet_01v8 xbias.xm12a xm12b pfet_01v8 xbias.xm12b xm13 pfet_01v8 xbias.xm13 )
+let k = 0
+while k < $#devices
+  let j = k + 2
+  set jj = "$&j"
+  set mos = $devices[$jj]
+  let j = k + 3
+  set jj = "$&j"
+  set d = $devices[$jj]
+  save @m.{$d}.msky130_fd_pr__{$mos}[vds] @m.{$d}.msky130_fd_pr__{$mos}[vdsat]
+  let k = k + 3
+end
 tran 0.2u 1.3m 0 0.5u
 let tstop = 1.3m
 let n = length(time)
@@ -69,6 +90,29 @@ echo "vstart_mv = $&vstart_mv"
 echo "vcas_v = $&vcas_v"
 echo "vsd_mirror_v = $&vsd_mirror_v"
 echo "vload_v = $&vload_v"
+
+* SATURATION MARGINS
+set floor = 1e6
+let k = 0
+while k < $#devices
+  let j = k + 1
+  set jj = "$&j"
+  set name = $devices[$jj]
+  let j = k + 2
+  set jj = "$&j"
+  set mos = $devices[$jj]
+  let j = k + 3
+  set jj = "$&j"
+  set d = $devices[$jj]
+  let vds = @m.{$d}.msky130_fd_pr__{$mos}[vds]
+  let vdsat = @m.{$d}.msky130_fd_pr__{$mos}[vdsat]
+  let margin = 1e3 * (abs(vds[n-1]) - abs(vdsat[n-1]))
+  echo "margin_{$name}_mv = $&margin"
+  let floor = ($floor + margin - abs($floor - margin)) / 2
+  set floor = "$&floor"
+  let k = k + 3
+end
+echo "margin_min_mv = $floor"
 
 * SECOND RUN AT 0.9 V
 * The second run opens a new plot, so the 0.4 V figure is carried over as a variable.

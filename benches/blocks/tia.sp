@@ -50,6 +50,39 @@ let out_lo_v = v(out)
 echo "out_lo_v = $&out_lo_v"
 alter @iin[dc] = 0
 
+* SATURATION MARGINS AT OUT = 0.3, 0.8 AND 1.3 V
+* One record a device: figure name, model and instance.
+set devices = ( xmt nfet_01v8 xdut.xmt xm1 nfet_01v8_lvt xdut.xm1 xm2 nfet_01v8_lvt xdut.xm2 )
+set devices = ( $devices xm3 pfet_01v8 xdut.xm3 xm4 pfet_01v8 xdut.xm4 )
+set devices = ( $devices xmp pfet_01v8 xdut.xmp xmn nfet_01v8 xdut.xmn )
+set levels = ( out0v3 out0v8 out1v3 )
+set currents = ( $iin_lo $iin_mid $iin_hi )
+set floor = 1e6
+foreach p 1 2 3
+  set level = $levels[$p]
+  alter @iin[dc] = $currents[$p]
+  op
+  let k = 0
+  while k < $#devices
+    let j = k + 1
+    set jj = "$&j"
+    set name = $devices[$jj]
+    let j = k + 2
+    set jj = "$&j"
+    set mos = $devices[$jj]
+    let j = k + 3
+    set jj = "$&j"
+    set d = $devices[$jj]
+    let margin = 1e3 * (abs(@m.{$d}.msky130_fd_pr__{$mos}[vds]) - abs(@m.{$d}.msky130_fd_pr__{$mos}[vdsat]))
+    echo "margin_{$name}_{$level}_mv = $&margin"
+    let floor = ($floor + margin - abs($floor - margin)) / 2
+    set floor = "$&floor"
+    let k = k + 3
+  end
+end
+echo "margin_min_mv = $floor"
+alter @iin[dc] = 0
+
 * SUPPLY CURRENT
 tran 0.1u 40u
 meas tran idd_avg avg i(vdd) from=30u to=40u
@@ -71,7 +104,7 @@ alter @vref[acmag] = 1
 noise v(out) vref dec 1 10k 10k 1
 let vn_nv = inoise_spectrum/1n
 let rf_sq = 0
-foreach unit xrf1 xrf2 xrf3 xrf4 xrf5
+foreach unit xrf1 xrf2 xrf3 xrf4 xrf5 xrf6 xrf7 xrf8 xrf9 xrf10
   let rf_sq = rf_sq + onoise_r.xdut.{$unit}.x0.rbody^2 + onoise_r.xdut.{$unit}.x0.rhead^2
 end
 let vn_amp_nv = sqrt(inoise_spectrum^2 - rf_sq - onoise_rsum^2)/1n

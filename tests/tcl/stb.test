@@ -55,6 +55,72 @@ test loads-none {a load pattern that matches nothing fails} -body {
     loads_on $flat xtop.mid {xtop.x9.*}
 } -returnCodes error -match glob -result {*nothing on*}
 
+# TRANSIMPEDANCE CUT
+set tia_flat [netlist::flatten [netlist::parse [files::slurp [file join $cases stb_tia.spice]]]]
+
+test tia-loads {the Rf unit on out and Cf move, the load and the output devices stay} -body {
+    loads_on $tia_flat out $tia_loads
+} -result {{xdut.xtia.xcf 2} {xdut.xtia.xrf10 2}}
+
+test tia-loads-partial {a pattern that misses out fails even when another matches} -body {
+    loads_on $tia_flat out {xdut.xtia.xrf5 xdut.xtia.xcf*}
+} -returnCodes error -match glob -result {*nothing on out matches xdut.xtia.xrf5*}
+
+test tia-cut {the opened loop leaves nothing of Rf or Cf on out} -body {
+    lassign [open_loop $tia_flat tia out [loads_on $tia_flat out $tia_loads] load] cut x y
+    list $x $y [lrange [line_of $cut xdut.xtia.xrf10] 1 2] [lrange [line_of $cut xdut.xtia.xcf] 1 2] \
+        [netlist::terminals $cut out xdut.xtia.x*]
+} -result {out loop_tia_y {xdut.xtia.rf9 loop_tia_y} {sum loop_tia_y} {{xdut.xtia.xmp 1} {xdut.xtia.xmn 1}}}
+
+# GAIN RANGES
+test range-worst {each range takes the worst of its own points, in either order} -body {
+    set first [range_worst $points(fvf) p {m200 61.0 0 62.0 p200 63.0 r1_m50 70.0 r1_0 69.0 r1_p50 71.0}]
+    set second [range_worst $points(fvf) p {m200 63.0 0 62.0 p200 61.5 r1_m50 68.5 r1_0 69.0 r1_p50 71.0}]
+    list $first $second
+} -result {{p 61.0 p_r1 69.0} {p 61.5 p_r1 68.5}}
+
+test range-worst-single {a loop measured in range 0 alone keeps its plain key} -body {
+    range_worst $points(tia) tia {m200 50.0 m100 48.0 0 47.0 p100 49.0 p200 46.5}
+} -result {tia 46.5}
+
+test range-worst-missing {a point without a margin fails} -body {
+    range_worst $points(fvf) n {m200 61.0 0 62.0 p200 63.0 r1_m50 70.0 r1_p50 71.0}
+} -returnCodes error -match glob -result {*no margin of n at r1_0*}
+
+test deck-ranges {range 1 follows range 0 after alterparam and reset, in the same deck} -setup {
+    set saved [array get env SIGNOFF_HEADER]
+    set env(SIGNOFF_HEADER) header.spice
+} -cleanup {
+    unset env(SIGNOFF_HEADER)
+    array set env $saved
+} -body {
+    set path [file join [temporaryDirectory] stb_ranges.sp]
+    write_deck $path {{vin src_p mid dc 0}} {p loop_p_x xdut.d_p} $points(fvf) {}
+    set lines [split [files::slurp $path] "\n"]
+    set order {}
+    foreach line $lines {
+        if {[regexp {^(alter vin dc = \S+|alterparam .*|reset)$} $line]} {
+            lappend order $line
+        }
+    }
+    file delete $path
+    list $order [llength [lsearch -all $lines "ac dec*"]]
+} -result {{{alter vin dc = -0.2} {alter vin dc = 0.0} {alter vin dc = 0.2} {alterparam range1=1} reset {alter vin dc = -0.05} {alter vin dc = 0.0} {alter vin dc = 0.05}} 12}
+
+test deck-one-range {a loop measured in range 0 alone has no reset} -setup {
+    set saved [array get env SIGNOFF_HEADER]
+    set env(SIGNOFF_HEADER) header.spice
+} -cleanup {
+    unset env(SIGNOFF_HEADER)
+    array set env $saved
+} -body {
+    set path [file join [temporaryDirectory] stb_one_range.sp]
+    write_deck $path {{vin src_p mid dc 0}} {tia out loop_tia_y} $points(tia) {}
+    set text [files::slurp $path]
+    file delete $path
+    list [regexp {alterparam|reset} $text] [llength [regexp -all -inline {alter vin dc} $text]]
+} -result {0 5}
+
 # NET NAMES
 test net-port {a port of an expanded cell resolves to the net it joins} -body {
     set expanded [load_cases $schematic]
