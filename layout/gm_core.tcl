@@ -1,11 +1,10 @@
 # PLAN
-# Device rows run left to right from a channel of vertical metal3 trunks,
-# one trunk a net. Inside a row every net has one horizontal metal2 track
-# that runs to its trunk. Source and drain columns, the gate strap at the
-# left edge of each device and the guard ring strap at its right edge drop
-# a via onto the track of their own net and cross the others. The MIM
-# capacitors sit above the rows with their top plates on metal5 and their
-# bottom plates on metal4.
+# A channel of vertical metal3 trunks, one trunk a net shared between rows,
+# splits the core in two columns. Rows left of it run their metal2 tracks
+# right to the channel, rows right of it run them left. Every matched group
+# is one strip of unit fingers at one pitch inside one guard ring, with end
+# dummies in the strip. The MIM units sit over the range switches, R, Rbat,
+# M12, the inverters and the LVT copy cascodes, never over matched rows.
 
 set out [file join build layout]
 file mkdir $out
@@ -14,10 +13,55 @@ snap internal
 load gm_core
 cellname rename [cellname list self] gm_core
 
+# SIZES
+# Schematic w (all fingers of one instance), l and nf. Copies and cascodes
+# are split into halves A and B in the schematic, each of these sizes.
+array set size {
+    m2      {60 2 3}
+    m1      {60 4 3}
+    m1copy  {60 3.905 3}
+    m1casc  {300 2 15}
+    m3      {600.04 0.18 28}
+    m3trim  {21.43 0.18 1}
+    mflip   {600.04 0.25 28}
+    m3casc  {150.01 0.5 7}
+    m11f    {40 4 5}
+    m11b    {16 4 2}
+    m12     {8 16 1}
+    mnf     {16 4 2}
+    mnc     {20 1 2}
+    switch  {40 0.15 4}
+    invhn   {1 0.15 1}
+    invhp   {2 0.15 1}
+    invn    {2 0.15 1}
+    invp    {4 0.15 1}
+}
+set runit 9.65
+set rsense 9.475
+set rbat 60
+set cbat 30
+set cc 20
+
+proc finger {role} {
+    global size
+    lassign $size($role) w l nf
+    return [list [expr {$w / $nf}] $l]
+}
+
+set nch sky130_fd_pr__nfet_01v8
+set lvt sky130_fd_pr__nfet_01v8_lvt
+set pch sky130_fd_pr__pfet_01v8
+
 set pitch(trunk) 0.8
-set trunks {vdd vss inp inm sum vbp vbq vqn vcp a_p a_n d_p d_n g_p g_n s3_p s3_n p3 n3 x f1 f2 y y2 y3 p1 n1}
-set channel [expr {[llength $trunks] * $pitch(trunk) + 1.0}]
-set left [expr {$channel + 1.5}]
+set trunks {
+    a_p a_n inp inm x vcp
+    hi lo f_p f_n vdd d_n d_p sum y p1 n1 vss g_n
+    vqn vbp g_p vbq hi_on lo_off hib
+}
+set entries {}
+set column(left) 92.0
+set channel [expr {$column(left) + 1.5}]
+set column(right) [expr {$channel + [llength $trunks] * $pitch(trunk) + 1.5}]
 
 # GEOMETRY
 proc um {value} {
@@ -25,22 +69,25 @@ proc um {value} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
 
 proc trunk_x {net} {
-    global trunks pitch
+    global trunks pitch channel
     set index [lsearch -exact $trunks $net]
     if {$index < 0} {
         error "layout: no trunk for net $net"
     }
-    return [expr {0.5 + $index * $pitch(trunk)}]
+    return [expr {$channel + 0.5 + $index * $pitch(trunk)}]
+}
+
+proc has_trunk {net} {
+    global trunks
+    return [expr {[lsearch -exact $trunks $net] >= 0}]
 }
 
 # DEVICES
-# The generator centres each device on its origin; FIXED_BBOX gives the
-# outline that placement works with.
 proc device {kind params} {
     global cache
     set key "$kind $params"
@@ -56,11 +103,27 @@ proc outline {cell} {
     return [list [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
 }
 
+# Lower left corner of the outline at x y.
 proc place {cell name x y} {
     box [um $x] [um $y] [um $x] [um $y]
     getcell $cell
     identify $name
     select clear
+}
+
+# The generator centres a device on its origin.
+proc place_origin {cell name x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell child 0 0
+    identify $name
+    select clear
+}
+
+set serial 0
+proc instance {} {
+    global serial
+    incr serial
+    return "u$serial"
 }
 
 # VIAS
@@ -77,54 +140,400 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
-# Track on metal2 from a trunk to x2, with its via onto the trunk.
-proc track {net y x2} {
-    set x [trunk_x $net]
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.16}] $x2 [expr {$y + 0.16}]
-    via2 $x $y
+proc via4 {x y} {
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
 }
 
-# MOS ROWS
-# Each entry is {name kind w l nf gate even odd bulk}: w is the finger
-# width, even and odd the nets of the even and odd diffusion columns.
-# Tracks are given bottom to top, and must all lie inside the diffusion of
-# every device that drops a via on them.
-proc mos_row {base entries nets {spacing 0.5} {isolated 0} {start {}}} {
-    global left
+# Metal2 track at y through x1 and x2, run on to the trunk of its net.
+proc track {net y x1 x2} {
+    global channel entries
+    if {[has_trunk $net]} {
+        set xt [trunk_x $net]
+        set from [expr {$x1 < $channel ? "left" : "right"}]
+        foreach {other side yo xo} $entries {
+            if {$side ne $from && abs($yo - $y) < 0.5 && (($from eq "left" && $xo < $xt + 0.5) || ($from eq "right" && $xo > $xt - 0.5))} {
+                puts "layout: track of $net at $y meets the track of $other in the channel"
+            }
+        }
+        lappend entries $net $from $y $xt
+        set x1 [expr {min($x1, $xt - 0.2)}]
+        set x2 [expr {max($x2, $xt + 0.2)}]
+        via2 $xt $y
+    }
+    rect metal2 [expr {$x1 - 0.3}] [expr {$y - 0.16}] [expr {$x2 + 0.3}] [expr {$y + 0.16}]
+}
 
-    # outlines and row height
+# Ring of tap around a group, with metal1 on the sides named in sides.
+proc ring {kind x1 y1 x2 y2 sides} {
+    if {$kind eq "n"} {
+        set params {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+    } else {
+        set params {plus_diff_type psd plus_contact_type psc sub_type psub}
+    }
+    set params [dict merge $sky130::ruleset $params [list full_metal 1 \
+        viagl [expr {"left" in $sides ? 100 : 0}] viagr [expr {"right" in $sides ? 100 : 0}] \
+        viagt 0 viagb 0]]
+    set xc [expr {($x1 + $x2) / 2.0}]
+    set yc [expr {($y1 + $y2) / 2.0}]
+    box [um $xc] [um $yc] [um $xc] [um $yc]
+    tech unlock *
+    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $params
+    tech revert
+}
+
+# GROUPED ROWS
+# A row is a list of islands, each a list of strips that share their end
+# columns, so every finger of an island sits at one pitch. A strip is
+# {role kind l columns gates} with one net a column and one a finger; a gate
+# of "-" ties a dummy at an island end to its outer column. Column nets get
+# metal2 tracks across the diffusion (or above it, for devices drawn with
+# no top contact), gate nets get tracks above and below the pads, and nets
+# with more than one track are joined at the end away from the channel.
+proc half {l nf} {
+    set he [expr {$nf > 1 ? max($l, 0.185) / 2.0 : $l / 2.0}]
+    return [expr {ceil($he * 200.0 - 1e-6) / 200.0}]
+}
+
+proc group_row {x0 yc trunkside kind rail islands {options {}}} {
+    global track_at space_at
+    set gap 1.2
+    set topc [expr {[dict exists $options topc] ? [dict get $options topc] : 1}]
+
+    # finger geometry and placement, left to right
+    set strips {}
+    set x [expr {$x0 + 1.5}]
+    set wmax 0
+    foreach island $islands {
+        if {[lindex $island 0] eq "space"} {
+            set space_at $x
+            set x [expr {$x + [lindex $island 1] + $gap}]
+            continue
+        }
+        set first 1
+        foreach strip $island {
+            lassign $strip role type l columns gates
+            set nf [expr {[llength $columns] - 1}]
+            if {[llength $gates] != $nf} {
+                error "layout: strip $role has [llength $gates] gates for $nf fingers"
+            }
+            lassign [finger $role] wf
+            set he [half $l $nf]
+            set dx [expr {2.0 * $he + 0.29}]
+            if {$first} {
+                set col0 [expr {$x + 0.145}]
+            } else {
+                set col0 $lastcol
+                if {[lindex $columns 0] ne $lastnet} {
+                    error "layout: strip $role does not share its first column"
+                }
+            }
+            set xo [expr {$col0 + $nf * $dx / 2.0}]
+            set gpc [expr {$type eq "sky130_fd_pr__pfet_01v8" ? 0.32 : 0.275}]
+            set dc [expr {$topc ? 0.0 : ($gpc + 0.035) / 2.0}]
+            set cell [device $type [list w $wf l $l nf $nf guard 0 topc $topc]]
+            place_origin $cell [instance] $xo [expr {$yc - $dc}]
+            lappend strips [list $role $type $l $columns $gates $wf $dx $col0 $gpc]
+            if {$wf > $wmax} {
+                set wmax $wf
+            }
+            set lastcol [expr {$col0 + $nf * $dx}]
+            set lastnet [lindex $columns end]
+            set first 0
+        }
+        set x [expr {$lastcol + 0.145 + $gap}]
+    }
+    set xend [expr {$x - $gap}]
+
+    # column tracks, in order of first use
+    set nets [list $rail]
+    set gnets {}
+    foreach strip $strips {
+        lassign $strip role type l columns gates
+        foreach net $columns {
+            if {$net ni $nets} {
+                lappend nets $net
+            }
+        }
+        foreach net $gates {
+            if {$net ne "-" && $net ni $gnets} {
+                lappend gnets $net
+            }
+        }
+    }
+    set step 0.7
+    if {$topc} {
+        set y0 [expr {$yc - ([llength $nets] - 1) * $step / 2.0}]
+    } else {
+        set y0 [expr {$yc + $wmax / 2.0 + 0.9}]
+    }
+    foreach net $nets {
+        set ty($net) $y0
+        set y0 [expr {$y0 + $step}]
+    }
+
+    # pads: which gate nets need a track on each side
+    set padtop [expr {$yc + $wmax / 2.0 + 0.32}]
+    set padbot [expr {$yc - $wmax / 2.0 - 0.32}]
+    foreach net $gnets {
+        set need($net,top) 0
+        set need($net,bottom) 0
+    }
+    foreach strip $strips {
+        lassign $strip role type l columns gates wf dx col0
+        set nf [llength $gates]
+        for {set i 0} {$i < $nf} {incr i} {
+            set net [lindex $gates $i]
+            if {$net eq "-"} {
+                continue
+            }
+            foreach side {top bottom} {
+                if {[has_pad $l $nf $i $side $topc]} {
+                    set need($net,$side) 1
+                }
+            }
+        }
+    }
+    set k 0
+    set ytop [expr {$topc ? $padtop + 0.75 : $ty([lindex $nets end]) + 0.8}]
+    set ybot [expr {$padbot - 0.75}]
+    foreach net $gnets {
+        if {$need($net,top)} {
+            set gy($net,top) $ytop
+            set ytop [expr {$ytop + $step}]
+        }
+        if {$need($net,bottom)} {
+            set gy($net,bottom) $ybot
+            set ybot [expr {$ybot - $step}]
+        }
+    }
+
+    # points that each track must reach
+    foreach net [concat $nets $gnets] {
+        set reach($net) {}
+    }
+
+    foreach strip $strips {
+        lassign $strip role type l columns gates wf dx col0 gpc
+        set nf [llength $gates]
+        set bottom [expr {$yc - $wf / 2.0}]
+        set top [expr {$yc + $wf / 2.0}]
+
+        # source and drain columns
+        for {set c 0} {$c <= $nf} {incr c} {
+            set net [lindex $columns $c]
+            set xc [expr {$col0 + $c * $dx}]
+            set y $ty($net)
+            if {$y > $top - 0.2} {
+                if {$topc} {
+                    error "layout: track of $net lies above the diffusion of $role"
+                }
+                rect metal1 [expr {$xc - 0.115}] [expr {$top - 0.3}] [expr {$xc + 0.115}] $y
+            } elseif {$y < $bottom + 0.2} {
+                error "layout: track of $net lies below the diffusion of $role"
+            }
+            via1 $xc $y
+            lappend reach($net) $xc
+        }
+
+        # gate pads, strapped on each side over the fingers of one net
+        foreach side {top bottom} {
+            set yp [expr {$side eq "top" ? $yc + $wf / 2.0 + $gpc : $yc - $wf / 2.0 - $gpc}]
+            set ph [expr {max($l / 2.0 - 0.02, 0.145)}]
+            set runs {}
+            for {set i 0} {$i < $nf} {incr i} {
+                if {![has_pad $l $nf $i $side $topc]} {
+                    continue
+                }
+                set net [lindex $gates $i]
+                set xf [expr {$col0 + ($i + 0.5) * $dx}]
+                if {$net eq "-"} {
+                    # dummy: its outer column reaches over to the pad
+                    set xcol [expr {$i == 0 ? $col0 : $col0 + $nf * $dx}]
+                    set yd [expr {$side eq "top" ? $top - 0.3 : $bottom + 0.3}]
+                    rect metal1 [expr {$xcol - 0.115}] $yd [expr {$xcol + 0.115}] [expr {$yp + ($side eq "top" ? 0.115 : -0.115)}]
+                    rect metal1 [expr {$xcol - 0.115}] [expr {$yp - 0.115}] $xf [expr {$yp + 0.115}]
+                    continue
+                }
+                dict lappend runs $net $xf
+            }
+            dict for {net xs} $runs {
+                set xa [expr {[lindex $xs 0] - $ph}]
+                set xb [expr {[lindex $xs end] + $ph}]
+                rect metal1 $xa [expr {$yp - 0.115}] $xb [expr {$yp + 0.115}]
+                set xr [lindex $xs 0]
+                set yg $gy($net,$side)
+                rect metal1 [expr {$xr - 0.13}] $yp [expr {$xr + 0.13}] $yg
+                via1 $xr $yg
+                lappend reach($net) $xr
+            }
+        }
+    }
+
+    # far end: joins of nets with more than one track
+    set joins {}
+    foreach net $gnets {
+        set ys {}
+        foreach side {top bottom} {
+            if {[info exists gy($net,$side)]} {
+                lappend ys $gy($net,$side)
+            }
+        }
+        if {[info exists ty($net)]} {
+            lappend ys $ty($net)
+        }
+        if {[llength $ys] > 1 && ![has_trunk $net]} {
+            lappend joins $net $ys
+        }
+    }
+    set count [expr {[llength $joins] / 2}]
+    if {$trunkside eq "right"} {
+        set xj [expr {$x0 + 1.0}]
+        if {$count > 0} {
+            error "layout: a row with its trunks to the right has no room for joins"
+        }
+    } else {
+        set xj [expr {$xend + 0.6}]
+    }
+    foreach {net ys} $joins {
+        set ya [tcl::mathfunc::min {*}$ys]
+        set yb [tcl::mathfunc::max {*}$ys]
+        rect metal1 [expr {$xj - 0.13}] $ya [expr {$xj + 0.13}] $yb
+        foreach y $ys {
+            via1 $xj $y
+        }
+        lappend reach($net) $xj
+        set xj [expr {$xj + 0.7}]
+    }
+    set xend [expr {max($xend, $xj - 0.7)}]
+
+    # ring, with the rail tied where its track crosses the near side
+    set x1 [expr {$x0 + 0.3}]
+    set x2 [expr {$xend + 1.2}]
+    set y1 [expr {min($ybot + 0.4, $padbot - 0.6)}]
+    set y2 [expr {max($ytop - 0.4, $padtop + 0.6)}]
+    if {[dict exists $options span]} {
+        lassign [dict get $options span] ylo yhi
+        set y1 [expr {min($y1, $ylo)}]
+        set y2 [expr {max($y2, $yhi)}]
+    }
+    ring $kind $x1 $y1 $x2 $y2 [list $trunkside]
+    set xs [expr {$trunkside eq "right" ? $x2 : $x1}]
+    via1 $xs $ty($rail)
+    lappend reach($rail) $xs
+
+    # tracks
+    foreach net $nets {
+        set xs $reach($net)
+        track $net $ty($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        set track_at($net) [list [tcl::mathfunc::min {*}$xs] $ty($net)]
+    }
+    foreach net $gnets {
+        foreach side {top bottom} {
+            if {[info exists gy($net,$side)]} {
+                set xs $reach($net)
+                track $net $gy($net,$side) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+            }
+        }
+    }
+    return [list $x1 [expr {$y1 - 0.3}] $x2 [expr {$y2 + 0.3}] [array get ty]]
+}
+
+# Interleaved contacts below l 0.26: even fingers on the bottom, odd on top.
+proc has_pad {l nf i side topc} {
+    if {$side eq "top" && !$topc} {
+        return 0
+    }
+    if {$nf > 1 && $l < 0.26} {
+        return [expr {($i % 2 == 1) == ($side eq "top")}]
+    }
+    return 1
+}
+
+# Columns of pairs of fingers that share a drain, between rail columns.
+proc pairs {rail drains} {
+    set columns [list $rail]
+    foreach drain $drains {
+        lappend columns $drain $rail
+    }
+    return $columns
+}
+
+# Pair sequence A B B A over count pairs.
+proc abba {a b count} {
+    set seq {}
+    for {set j 0} {$j < $count} {incr j} {
+        lappend seq [expr {$j % 4 == 0 || $j % 4 == 3 ? $a : $b}]
+    }
+    return $seq
+}
+
+proc repeat {net count} {
+    return [lrepeat $count $net]
+}
+
+# The copy of M3 has one unit more than M3, so its strip holds an odd
+# number of fingers and one drain column cannot be shared. That column sits
+# at the left end, behind a dummy shorted onto it, and one pair is swapped
+# so that both devices keep the strip's centre as their centroid.
+proc m3_strip {rail cell copy gate} {
+    global size
+    set units [expr {2 * [lindex $size(m3) 2]}]
+    set seq [abba $cell $copy $units]
+    lset seq 1 $cell
+    lset seq 8 $copy
+    set columns [concat [list $copy $copy] [pairs $rail $seq] [list $rail]]
+    set sum(cell) 0
+    set sum(copy) 1
+    foreach drain $seq j [lseq 1 [llength $seq]] {
+        set key [expr {$drain eq $cell ? "cell" : "copy"}]
+        incr sum($key) [expr {4 * $j + 1}]
+    }
+    if {$sum(cell) * ($units + 1) != $sum(copy) * $units} {
+        error "layout: the M3 strip is not common-centroid"
+    }
+    set gates [concat - [repeat $gate [expr {2 * $units + 1}]] -]
+    return [list m3 sky130_fd_pr__pfet_01v8 [lindex $size(m3) 1] $columns $gates]
+}
+
+proc lseq {from to} {
+    set out {}
+    for {set i $from} {$i <= $to} {incr i} {
+        lappend out $i
+    }
+    return $out
+}
+
+# ISOLATED ROWS
+# Followers and the LVT copy cascodes, each half with the generator's own
+# ring tapping its p-well. Each entry is {name kind role gate even odd bulk}.
+# The gate strap runs over the left side of the ring; the ring taps the bulk
+# track from its right side. Tracks run right to the channel.
+proc mos_row {base entries nets start} {
     set height 0
     set placed {}
     foreach entry $entries {
-        lassign $entry name kind w l nf gate even odd bulk
-        set params [list w $w l $l nf $nf guard 1 viagr 100 viagl 0]
-        set cell [device $kind $params]
+        lassign $entry name kind role gate even odd bulk
+        global size
+        lassign $size($role) wt l nf
+        set w [expr {$wt / $nf}]
+        set cell [device $kind [list w $w l $l nf $nf guard 1 viagr 100 viagl 0]]
         lassign [outline $cell] width tall
-        if {$tall > $height} {
-            set height $tall
-        }
-        lappend placed [list $cell $width $tall {*}$entry]
+        set height [expr {max($height, $tall)}]
+        lappend placed [list $cell $width $tall $name $w $l $nf $gate $even $odd $bulk]
     }
     set centre [expr {$base + $height / 2.0}]
-
-    # tracks, centred on the row
-    set count [llength $nets]
     set step 0.7
-    set y0 [expr {$centre - ($count - 1) * $step / 2.0}]
-    set index 0
+    set y0 [expr {$centre - ([llength $nets] - 1) * $step / 2.0}]
     foreach net $nets {
-        set ty($net) [expr {$y0 + $index * $step}]
-        incr index
+        set ty($net) $y0
+        set y0 [expr {$y0 + $step}]
     }
 
-    if {$start eq ""} {
-        set start $left
-    }
-    set x [expr {$start + ($isolated ? 2.0 : 0.0)}]
+    set x [expr {$start + 2.0}]
     set first $x
     set lefts {}
     foreach item $placed {
-        lassign $item cell width tall name kind w l nf gate even odd bulk
+        lassign $item cell width tall name w l nf gate even odd bulk
         set y [expr {$centre - $tall / 2.0}]
         place $cell $name $x $y
         lappend lefts $x
@@ -137,14 +546,6 @@ proc mos_row {base entries nets {spacing 0.5} {isolated 0} {start {}}} {
         rect metal1 [expr {$x - 0.15}] [expr {$y + 0.395}] $right [expr {$y + 0.625}]
         rect metal1 [expr {$x - 0.15}] [expr {$y + $tall - 0.625}] $right [expr {$y + $tall - 0.395}]
         rect metal1 [expr {$x - 0.15}] [expr {$y + 0.395}] [expr {$x + 0.15}] [expr {$y + $tall - 0.395}]
-        foreach net [list $gate $even $odd $bulk] {
-            if {![info exists ty($net)]} {
-                error "layout: row at $base has no track for $net ($name)"
-            }
-        }
-        if {$ty($gate) < $y + 0.8 || $ty($gate) > $y + $tall - 0.8} {
-            error "layout: gate track of $name lies outside its strap"
-        }
         via1 $x $ty($gate)
 
         # diffusion columns
@@ -156,79 +557,58 @@ proc mos_row {base entries nets {spacing 0.5} {isolated 0} {start {}}} {
             via1 [expr {$x + 0.57 + $column * $pitch}] $ty($net)
         }
 
-        # guard ring
+        # p-well tap
         via1 [expr {$x + $width}] $ty($bulk)
-
-        set x [expr {$x + $width + $spacing}]
+        set x [expr {$x + $width + 2.0}]
     }
-    set end [expr {$x - $spacing + 0.5}]
+    set end [expr {$x - 2.0}]
     foreach net $nets {
-        track $net $ty($net) $end
+        track $net $ty($net) [expr {$first - 0.5}] [expr {$end + 0.5}]
     }
-    return [list [expr {$base + $height}] $first [expr {$end - 0.5}] $lefts $centre]
+    return [list [expr {$base + $height}] $first $end $lefts $base $ty(vdd)]
 }
 
-# Isolated p-wells: one deep n-well around the row, and an n-well wall
-# between neighbours so that every device keeps its own well.
-proc isolate {row base vddy} {
-    lassign $row top first last lefts
-    set x1 [expr {$first - 1.8}]
-    set x2 [expr {$last + 1.8}]
-    set y1 [expr {$base - 1.8}]
-    set y2 [expr {$top + 1.8}]
+# One deep n-well around the rows, with n-well walls between halves and
+# between rows, so that every half keeps a p-well of its own. The ring is
+# tied to vdd on its right side.
+proc isolate {rows} {
+    set x1 1e9
+    set x2 -1e9
+    set y1 1e9
+    set y2 -1e9
+    foreach row $rows {
+        lassign $row top first last lefts base
+        set x1 [expr {min($x1, $first - 1.8)}]
+        set x2 [expr {max($x2, $last + 1.8)}]
+        set y1 [expr {min($y1, $base - 1.8)}]
+        set y2 [expr {max($y2, $top + 1.8)}]
+    }
     box [um $x1] [um $y1] [um $x2] [um $y2]
     sky130::deep_nwell_draw
-    foreach x [lrange $lefts 1 end] {
-        rect nwell [expr {$x - 1.5}] $y1 [expr {$x - 0.5}] $y2
+    set previous {}
+    foreach row $rows {
+        lassign $row top first last lefts base
+        foreach x [lrange $lefts 1 end] {
+            rect nwell [expr {$x - 1.5}] [expr {$base - 1.0}] [expr {$x - 0.5}] [expr {$top + 1.0}]
+        }
+        if {$previous ne ""} {
+            rect nwell $x1 [expr {$previous + 0.5}] $x2 [expr {$base - 0.5}]
+        }
+        set previous $top
     }
-
-    # ring tap to vdd on the left side
-    set xr [expr {$x1 - 0.03}]
+    lassign [lindex $rows 0] top first last lefts base vddy
+    set xr [expr {$x2 + 0.03}]
     rect viali [expr {$xr - 0.085}] [expr {$vddy - 0.085}] [expr {$xr + 0.085}] [expr {$vddy + 0.085}]
     rect metal1 [expr {$xr - 0.13}] [expr {$vddy - 0.3}] [expr {$xr + 0.13}] [expr {$vddy + 0.3}]
     via1 $xr $vddy
-    return [expr {$y2 + 0.6}]
-}
-
-# RESISTORS
-# One generated array a group, strips of equal length, pads at both ends.
-proc res_array {kind l nx x y} {
-    set wr [expr {$kind eq "sky130_fd_pr__res_high_po_1p41" ? 1.41 : 0.35}]
-    set cell [device $kind [list l $l nx $nx guard 1 viagr 100 viagl 100]]
-    lassign [outline $cell] width tall
-    set pads {}
-    for {set k 0} {$k < $nx} {incr k} {
-        lappend pads [expr {$x + 0.565 + $wr / 2.0 + $k * ($wr + 0.48)}]
-    }
-    return [list $cell $width $tall $pads]
-}
-
-# Strap between two pads of one end on metal2, at height y.
-proc res_link {x1 x2 y} {
-    via1 $x1 $y
-    via1 $x2 $y
-    rect metal2 [expr {$x1 - 0.13}] [expr {$y - 0.16}] [expr {$x2 + 0.13}] [expr {$y + 0.16}]
-}
-
-# Pad down to a track of the channel below, through a metal3 stub.
-proc res_drop {x y ytrack} {
-    via1 $x $y
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.6}] [expr {$x + 0.2}] [expr {$y + 0.16}]
-    via2 $x [expr {$y - 0.4}]
-    rect metal3 [expr {$x - 0.2}] [expr {$ytrack - 0.2}] [expr {$x + 0.2}] [expr {$y - 0.2}]
-    via2 $x $ytrack
+    return [list $x1 $y1 $x2 $y2]
 }
 
 # CAPACITORS
-# Units of at most 30 x 30 um over the device rows, which use metal1 and
-# metal2 only. Top plates rise to metal5 lines through the middle of a row
-# of units. The bottom plate of each unit is brought out on metal4 at its
-# right edge, and that strip is run down (or up) into the gap between rows
-# of units, where a metal4 line takes it to the trunk.
-proc via4 {x y} {
-    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
-}
-
+# Units of at most 30 x 30 um. Top plates rise to metal5 lines through the
+# middle of a row of units. The bottom plate of each unit is brought out on
+# metal4 at its right edge and run into the gap below the row (first net)
+# or above it (second net), where a metal4 line takes it to the trunk.
 proc trunk_up {net y layer} {
     set xt [trunk_x $net]
     if {$layer eq "metal5"} {
@@ -241,9 +621,6 @@ proc trunk_up {net y layer} {
     }
 }
 
-# Each unit is {name size top bottom}. Tops take the metal5 lines listed
-# in tops ({net dy} from the row base); bottoms take the gap below the row
-# (the first net) or above it (a second net).
 proc cap_row {units x y tops} {
     set height 30.4
     set below [expr {$y - 1.5}]
@@ -272,67 +649,186 @@ proc cap_row {units x y tops} {
         } else {
             rect metal4 [expr {$xs - 0.24}] [expr {$y + $size}] [expr {$xs + 0.24}] [expr {$above + 0.5}]
         }
-        via4 [expr {$xi + $size / 2.0 + 0.2}] $ytop($top)
-        set last($top) [expr {$xi + $size / 2.0 + 0.2}]
-        set strip([lsearch $nets $bottom]) $xs
+        set xv [expr {$xi + $size / 2.0 + 0.2}]
+        via4 $xv $ytop($top)
+        lappend reach($top) $xv
+        lappend strip([lsearch $nets $bottom]) $xs
         set xi [expr {$xi + $size + 3.5}]
     }
 
     foreach {net dy} $tops {
-        rect metal5 [expr {[trunk_x $net] - 0.8}] [expr {$ytop($net) - 0.8}] [expr {$last($net) + 0.8}] [expr {$ytop($net) + 0.8}]
+        set xs [concat $reach($net) [trunk_x $net]]
+        rect metal5 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {$ytop($net) - 0.8}] [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] [expr {$ytop($net) + 0.8}]
         trunk_up $net $ytop($net) metal5
     }
     foreach net $nets index {0 1} yl [list $below $above] {
         if {$net eq ""} {
             continue
         }
-        rect metal4 [expr {[trunk_x $net] - 0.3}] [expr {$yl - 0.5}] [expr {$strip($index) + 0.24}] [expr {$yl + 0.5}]
+        set xs [concat $strip($index) [trunk_x $net]]
+        rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$yl - 0.5}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$yl + 0.5}]
         trunk_up $net $yl metal4
     }
     return [expr {$y + $height}]
 }
 
-# ROWS
-# Resistor ends drop to a channel of four tracks at the bottom.
-set ychannel {d_p 0.6 d_n 1.3 g_p 2.0 g_n 2.7}
-foreach {net y} $ychannel {
+# LEFT COLUMN
+# Range switches of P and N with R between them, one ring. Sense (a) and
+# force (f) strips are apart, and each reaches the tap on a strap of its own.
+set xl 1.0
+set switch {switch sky130_fd_pr__nfet_01v8 0.15}
+set lo4 [repeat lo 4]
+set hi4 [repeat hi 4]
+set row [group_row $xl 8.0 right p vss [list \
+    [list [concat $switch [list {a_p ep_a a_p ep_a a_p sp_a a_p sp_a a_p} [concat $lo4 $hi4]]]] \
+    [list [concat $switch [list {f_p ep_f f_p ep_f f_p sp_f f_p sp_f f_p} [concat $lo4 $hi4]]]] \
+    {space 19.4} \
+    [list [concat $switch [list {f_n sn_f f_n sn_f f_n en_f f_n en_f f_n} [concat $hi4 $lo4]]]] \
+    [list [concat $switch [list {a_n sn_a a_n sn_a a_n en_a a_n en_a a_n} [concat $hi4 $lo4]]]] \
+] [list span [list [expr {8.0 - $runit / 2.0 - 2.7}] [expr {8.0 + $runit / 2.0 + 2.7}]]]]
+set rty [lindex $row 4]
+array set rt $rty
+set switchtop [lindex $row 3]
+
+# R: eight units and two dummies at one pitch, sense units at the centre
+set rpitch 1.89
+set x0 [expr {$space_at + 0.25 + 0.705}]
+foreach k {0 1 2 3 4 5 6 7 8 9} {
+    set xr($k) [expr {$x0 + $k * $rpitch}]
+    set lr($k) [expr {$k == 4 || $k == 5 ? $rsense : $runit}]
+}
+foreach {first count l} [list 0 4 $runit 4 2 $rsense 6 4 $runit] {
+    set cell [device sky130_fd_pr__res_high_po_1p41 [list l $l nx $count guard 0]]
+    set xc [expr {($xr($first) + $xr([expr {$first + $count - 1}])) / 2.0}]
+    place_origin $cell [instance] $xc 8.0
+}
+proc pad_y {k end} {
+    global lr
+    set half [expr {$lr($k) / 2.0}]
+    return [expr {$end eq "top" ? 8.0 + $half + 1.0 : 8.0 - $half - 1.0}]
+}
+foreach {a b end} {1 2 top 2 3 bottom 3 4 top 4 5 bottom 5 6 top 6 7 bottom 7 8 top} {
+    set half [expr {min($lr($a), $lr($b)) / 2.0}]
+    if {$end eq "top"} {
+        rect metal1 $xr($a) [expr {8.0 + $half + 0.3}] $xr($b) [expr {8.0 + $half + 1.7}]
+    } else {
+        rect metal1 $xr($a) [expr {8.0 - $half - 1.7}] $xr($b) [expr {8.0 - $half - 0.3}]
+    }
+}
+lassign $track_at(vss) xv
+rect metal2 [expr {$xr(0) - 0.3}] [expr {$rt(vss) - 0.16}] $xv [expr {$rt(vss) + 0.16}]
+foreach k {0 9} {
+    rect metal1 [expr {$xr($k) - 0.13}] [pad_y $k bottom] [expr {$xr($k) + 0.13}] [pad_y $k top]
+    via1 $xr($k) $rt(vss)
+}
+
+# Taps, sense strap left of the force strap on each unit
+foreach {net k end} {ep 1 bottom sp 4 top sn 5 top en 8 bottom} {
+    foreach kind {a f} dx {-0.3 0.3} {
+        set x [expr {$xr($k) + $dx}]
+        set y $rt(${net}_$kind)
+        rect metal1 [expr {$x - 0.13}] [pad_y $k $end] [expr {$x + 0.13}] $y
+        via1 $x $y
+        lassign $track_at(${net}_$kind) xt
+        rect metal2 [expr {min($x, $xt) - 0.3}] [expr {$y - 0.16}] [expr {max($x, $xt) + 0.3}] [expr {$y + 0.16}]
+    }
+}
+foreach {net k end} {e_p 1 bottom s_p 4 top s_n 5 top e_n 8 bottom} {
+    set y [pad_y $k $end]
+    box [um [expr {$xr($k) - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$xr($k) + 0.1}]] [um [expr {$y + 0.1}]]
+    label $net n metal1
+}
+
+# LVT copy cascodes, then the followers, in one deep n-well
+set base [expr {$switchtop + 3.6}]
+set rows {}
+set row [mos_row $base [list \
+    [list mp1c_a $lvt m1casc inp p1 x p1] \
+    [list mn1c_a $lvt m1casc inm n1 sum n1] \
+] {inp p1 x vdd sum n1 inm} $xl]
+lappend rows $row
+set base [expr {[lindex $row 0] + 2.0}]
+set row [mos_row $base [list \
+    [list mn1c_b $lvt m1casc inm n1 sum n1] \
+    [list mp1c_b $lvt m1casc inp p1 x p1] \
+] {inp p1 x vdd sum n1 inm} $xl]
+lappend rows $row
+set cascodetop [lindex $row 0]
+set base [expr {[lindex $row 0] + 2.0}]
+set row [mos_row $base [list \
+    [list m2p_a $lvt m2 inp a_p d_p a_p] \
+    [list m2n_a $lvt m2 inm a_n d_n a_n] \
+    [list m2n_b $lvt m2 inm a_n d_n a_n] \
+    [list m2p_b $lvt m2 inp a_p d_p a_p] \
+] {inp d_p a_p vdd a_n d_n inm} $xl]
+lappend rows $row
+set followerbase [expr {$base - 1.0}]
+lassign [isolate $rows] wx1 wy1 wx2 wy2
+
+# Source devices M3 with their copies and cascodes, then the PMOS flip pair
+proc casc_islands {role type l inner outer copys copyd} {
+    global size
+    set nf [lindex $size($role) 2]
+    set half {}
+    for {set c 0} {$c <= $nf} {incr c} {
+        lappend half [expr {$c % 2 ? $outer : $inner}]
+    }
+    set copy [list $copys]
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend copy $copyd $copys
+    }
+    set gates [repeat vcp $nf]
+    return [list \
+        [list [list $role $type $l [concat $inner $half] [concat - $gates]]] \
+        [list [list $role $type $l $copy [repeat vcp [expr {2 * $nf}]]]] \
+        [list [list $role $type $l [concat [lreverse $half] $inner] [concat $gates -]]] \
+    ]
+}
+
+set m3l [lindex $size(m3) 1]
+set cl [lindex $size(m3casc) 1]
+set base [expr {$wy2 + 5.2}]
+foreach {cell drain copy gate cascdrain copycasc} {
+    p s3_p p3 d_p f_p y
+    n s3_n n3 d_n f_n sum
+} {
+    set islands [concat [list [list [m3_strip vdd $drain $copy $gate]]] \
+        [casc_islands m3casc $pch $cl $drain $cascdrain $copy $copycasc]]
+    set height [expr {[lindex [finger m3] 0] / 2.0 + 3.0}]
+    set row [group_row $xl [expr {$base + $height}] right n vdd $islands]
+    set base [expr {[lindex $row 3] + 0.6}]
+}
+set units [lindex $size(mflip) 2]
+set flip [concat vdd [pairs vdd [abba f1 f2 [expr {2 * $units}]]] vdd]
+set islands [concat [list [list [list mflip $pch [lindex $size(mflip) 1] $flip [concat - [repeat x [expr {4 * $units}]] -]]]] \
+    [casc_islands m3casc $pch $cl f1 x f2 sum]]
+set row [group_row $xl [expr {$base + $height}] right n vdd $islands]
+set lefttop [lindex $row 3]
+
+# RIGHT COLUMN
+# Rbat of P and N, ten units each, interleaved P N P N with end dummies.
+# Both ends of each string sit at the bottom and drop to tracks below.
+set xbat [expr {$column(right) + 0.5}]
+set cell [device sky130_fd_pr__res_high_po_0p35 [list l $rbat nx 22 guard 1 viagr 100 viagl 100]]
+lassign [outline $cell] width tall
+set pads {}
+for {set k 0} {$k < 22} {incr k} {
+    lappend pads [expr {$xbat + 0.565 + 0.175 + $k * 0.83}]
+}
+set bbase 5.0
+place $cell rbat $xbat $bbase
+set ylow1 [expr {$bbase + 1.15}]
+set ylow2 [expr {$bbase + 2.15}]
+set yhigh1 [expr {$bbase + $tall - 1.15}]
+set yhigh2 [expr {$bbase + $tall - 2.15}]
+proc res_link {x1 x2 y} {
+    via1 $x1 $y
+    via1 $x2 $y
+    rect metal2 [expr {$x1 - 0.13}] [expr {$y - 0.16}] [expr {$x2 + 0.13}] [expr {$y + 0.16}]
+}
+foreach {net y} {vss -2.6 d_p -1.9 d_n -1.2 g_p -0.5 g_n 0.2} {
     set ydrop($net) $y
 }
-set base 4.0
-
-# R, four units between the follower sources, with end dummies
-lassign [res_array sky130_fd_pr__res_high_po_1p41 20.5 6 $left $base] cell width tall pads
-place $cell rarray $left $base
-set ylow [expr {$base + 1.65}]
-set yhigh [expr {$base + $tall - 1.65}]
-set rtrack {a_p 0.95 a_n 1.65 vss 2.35}
-foreach {net dy} $rtrack {
-    set rt($net) [expr {$base + $dy}]
-}
-rect metal1 [lindex $pads 1] [expr {$yhigh - 0.8}] [lindex $pads 2] [expr {$yhigh + 0.8}]
-rect metal1 [lindex $pads 2] [expr {$ylow - 0.8}] [lindex $pads 3] [expr {$ylow + 0.8}]
-rect metal1 [lindex $pads 3] [expr {$yhigh - 0.8}] [lindex $pads 4] [expr {$yhigh + 0.8}]
-via1 [lindex $pads 1] $rt(a_p)
-via1 [lindex $pads 4] $rt(a_n)
-foreach k {0 5} {
-    via1 [lindex $pads $k] $rt(vss)
-    rect metal1 [expr {[lindex $pads $k] - 0.3}] $ylow [expr {[lindex $pads $k] + 0.3}] $yhigh
-}
-via1 $left $rt(vss)
-via1 [expr {$left + $width}] $rt(vss)
-set rend [expr {$left + $width + 1.0}]
-foreach {net dy} $rtrack {
-    track $net $rt($net) $rend
-}
-
-# Rbat of P and N, ten units each, interleaved P N P N with end dummies
-set xbat [expr {$rend + 2.0}]
-lassign [res_array sky130_fd_pr__res_high_po_0p35 60 22 $xbat $base] cell width tall pads
-place $cell rbat $xbat $base
-set ylow1 [expr {$base + 1.15}]
-set ylow2 [expr {$base + 2.15}]
-set yhigh1 [expr {$base + $tall - 1.15}]
-set yhigh2 [expr {$base + $tall - 2.15}]
 foreach {cell start} {p 1 n 2} {
     set ylow [expr {$cell eq "p" ? $ylow1 : $ylow2}]
     set yhigh [expr {$cell eq "p" ? $yhigh1 : $yhigh2}]
@@ -341,171 +837,105 @@ foreach {cell start} {p 1 n 2} {
         set y [expr {$unit % 2 ? $yhigh : $ylow}]
         res_link [lindex $pads $k] [lindex $pads [expr {$k + 2}]] $y
     }
-    res_drop [lindex $pads $start] [expr {$base + 1.15}] $ydrop(d_$cell)
-    res_drop [lindex $pads [expr {$start + 18}]] [expr {$base + 1.15}] $ydrop(g_$cell)
+    foreach net [list d_$cell g_$cell] k [list $start [expr {$start + 18}]] {
+        set x [lindex $pads $k]
+        rect metal1 [expr {$x - 0.13}] $ydrop($net) [expr {$x + 0.13}] [expr {$bbase + 1.15}]
+        via1 $x $ydrop($net)
+        track $net $ydrop($net) $x $x
+    }
 }
 foreach k {0 21} {
-    rect metal1 [expr {[lindex $pads $k] - 0.125}] [expr {$base + 0.6}] [expr {[lindex $pads $k] + 0.125}] [expr {$base + $tall - 0.6}]
+    rect metal1 [expr {[lindex $pads $k] - 0.125}] [expr {$bbase + 0.6}] [expr {[lindex $pads $k] + 0.125}] [expr {$bbase + $tall - 0.6}]
 }
-rect metal1 [lindex $pads 21] [expr {$base + 2.19}] [expr {$xbat + $width}] [expr {$base + 2.51}]
-set batend [expr {$xbat + $width + 1.0}]
-foreach {net y} $ychannel {
-    track $net $y $batend
+rect metal1 $xbat [expr {$bbase + 3.0}] [lindex $pads 0] [expr {$bbase + 3.3}]
+rect metal1 [lindex $pads 21] [expr {$bbase + 3.0}] [expr {$xbat + $width}] [expr {$bbase + 3.3}]
+rect metal1 [expr {$xbat - 0.13}] $ydrop(vss) [expr {$xbat + 0.13}] [expr {$bbase + 1.0}]
+via1 $xbat $ydrop(vss)
+track vss $ydrop(vss) $xbat $xbat
+set battop [expr {$bbase + $tall}]
+
+# IB2 sinks and the range inverters, right of Rbat and under the MIM. Their
+# tracks cross the Rbat bodies between the pad rows.
+set xm [expr {$xbat + $width + 1.5}]
+set m12l [lindex $size(m12) 1]
+set row [group_row $xm 14.0 left p vss [list \
+    [list [list m12 $nch $m12l {vss g_p} {vqn}]] \
+    [list [list m12 $nch $m12l {vss g_n} {vqn}]] \
+]]
+set y [expr {[lindex $row 3] + 2.0}]
+set row [group_row $xm [expr {$y + 2.5}] left p vss [list \
+    [list [list invhn $nch 0.15 {vss hib} {hi_on}]] \
+    [list [list invn $nch 0.15 {vss hi} {hib}]] \
+    [list [list invn $nch 0.15 {vss lo} {lo_off}]] \
+] {topc 0}]
+set y [expr {[lindex $row 3] + 2.0}]
+set row [group_row $xm [expr {$y + 3.5}] left n vdd [list \
+    [list [list invhp $pch 0.15 {vdd hib} {hi_on}]] \
+    [list [list invp $pch 0.15 {vdd hi} {hib}]] \
+    [list [list invp $pch 0.15 {vdd lo} {lo_off}]] \
+] {topc 0}]
+set fieldtop [expr {max([lindex $row 3], $battop)}]
+
+# NMOS flip pair with its cascodes
+set xr0 [expr {$column(right) - 1.0}]
+set base [expr {$fieldtop + 1.5}]
+set mnl [lindex $size(mnf) 1]
+set mcl [lindex $size(mnc) 1]
+set row [group_row $xr0 [expr {$base + 7.0}] left p vss [list \
+    [list [list mnf $nch $mnl {vss vss y2 vss y3 vss y3 vss y2 vss vss} [concat - [repeat y2 8] -]]] \
+    [list [list mnc $lvt $mcl {y2 y2 y y2} {- y y}]] \
+    [list [list mnc $lvt $mcl {y3 sum y3 sum y3} {y y y y}]] \
+    [list [list mnc $lvt $mcl {y2 y y2 y2} {y y -}]] \
+]]
+set base [expr {[lindex $row 3] + 0.6}]
+
+# M1 of each cell with its copy, trimmed by length
+set m1l [lindex $size(m1) 1]
+set m1cl [lindex $size(m1copy) 1]
+foreach {force copy gate} {f_n n1 g_n f_p p1 g_p} {
+    set row [group_row $xr0 [expr {$base + 13.0}] left p vss [list [list \
+        [list m1 $lvt $m1l [list $force $force vss $force vss] [list - $gate $gate $gate]] \
+        [list m1copy $lvt $m1cl [list vss $copy vss $copy vss $copy vss] [repeat $gate 6]] \
+        [list m1 $lvt $m1l [list vss $force vss $force $force] [list $gate $gate $gate -]] \
+    ]]]
+    set base [expr {[lindex $row 3] + 0.6}]
 }
 
-# Dummy strips and the guard ring go to vss on the left side only, where
-# the vss track of R passes.
-rect metal2 $rend [expr {$rt(vss) - 0.16}] [expr {$xbat + 0.2}] [expr {$rt(vss) + 0.16}]
-via1 $xbat $rt(vss)
-rect metal1 $xbat [expr {$rt(vss) - 0.16}] [lindex $pads 0] [expr {$rt(vss) + 0.16}]
-set battop [expr {$base + $tall}]
-
-# NMOS flip mirror of P with its cascodes, right of the resistors. Their
-# tracks cross the resistor bodies between the pad rows.
-set xright [expr {$batend + 2.0}]
-set row [mos_row 9.0 {
-    {dm11 sky130_fd_pr__nfet_01v8 8 4 1 vss vss vss vss}
-    {mnfi_a sky130_fd_pr__nfet_01v8 8 4 2 y2 vss y2 vss}
-    {mnfo_a sky130_fd_pr__nfet_01v8 8 4 2 y2 vss y3 vss}
-    {mnfo_b sky130_fd_pr__nfet_01v8 8 4 2 y2 vss y3 vss}
-    {mnfi_b sky130_fd_pr__nfet_01v8 8 4 2 y2 vss y2 vss}
-    {dm12 sky130_fd_pr__nfet_01v8 8 4 1 vss vss vss vss}
-    {mnci_a sky130_fd_pr__nfet_01v8_lvt 10 1 2 y y2 y vss}
-    {mnco_a sky130_fd_pr__nfet_01v8_lvt 10 1 2 y y3 sum vss}
-    {mnco_b sky130_fd_pr__nfet_01v8_lvt 10 1 2 y y3 sum vss}
-    {mnci_b sky130_fd_pr__nfet_01v8_lvt 10 1 2 y y2 y vss}
-} {y2 vss y3 y sum} 0.5 0 $xright]
-set base [expr {[lindex $row 0] + 3.0}]
-
-# Follower current sources If and the IB2 copies
-set row [mos_row $base {
-    {m11fp_a sky130_fd_pr__pfet_01v8 8 4 5 vbp vdd d_p vdd}
-    {m11fn_a sky130_fd_pr__pfet_01v8 8 4 5 vbp vdd d_n vdd}
-    {m11fn_b sky130_fd_pr__pfet_01v8 8 4 5 vbp vdd d_n vdd}
-    {m11fp_b sky130_fd_pr__pfet_01v8 8 4 5 vbp vdd d_p vdd}
-    {m11bp sky130_fd_pr__pfet_01v8 8 4 2 vbq vdd d_p vdd}
-    {m11bn sky130_fd_pr__pfet_01v8 8 4 2 vbq vdd d_n vdd}
-} {vbp d_p vdd d_n vbq} 0.5 0 $xright]
-set base [expr {[lindex $row 0] + 3.0}]
-
-# M1 of P with its copy, and both M12
-set row [mos_row $base {
-    {dm1 sky130_fd_pr__nfet_01v8_lvt 20 4 1 vss vss vss vss}
-    {m1p_a sky130_fd_pr__nfet_01v8_lvt 20 4 3 g_p vss a_p vss}
-    {mp1_a sky130_fd_pr__nfet_01v8_lvt 20 3.89 3 g_p vss p1 vss}
-    {mp1_b sky130_fd_pr__nfet_01v8_lvt 20 3.89 3 g_p vss p1 vss}
-    {m1p_b sky130_fd_pr__nfet_01v8_lvt 20 4 3 g_p vss a_p vss}
-    {dm2 sky130_fd_pr__nfet_01v8_lvt 20 4 1 vss vss vss vss}
-    {m12p sky130_fd_pr__nfet_01v8 4 8 1 vqn vss g_p vss}
-    {m12n sky130_fd_pr__nfet_01v8 4 8 1 vqn vss g_n vss}
-} {a_p p1 vqn g_p vss g_n} 0.5 0 $xright]
-if {[lindex $row 0] > $battop - 3.5} {
-    error "layout: the rows beside the resistors reach their upper pads"
+# If sources of P and N crossed over two rows, with the IB2 copies
+set ifl [lindex $size(m11f) 1]
+foreach {first second} {d_n d_p d_p d_n} {
+    set columns [list $first $first vdd $first vdd $first vdd $second vdd $second vdd $second $second]
+    set row [group_row $xr0 [expr {$base + 7.0}] left n vdd [list \
+        [list [list m11f $pch $ifl $columns [concat - [repeat vbp 10] -]]] \
+        [list [list m11b $pch $ifl [list $second vdd $second] {vbq vbq}]] \
+    ]]
+    set base [expr {[lindex $row 3] + 0.6}]
 }
-set base [expr {$battop + 3.0}]
+set righttop $base
 
-# M1 of N with its copy
-set row [mos_row $base {
-    {dm3 sky130_fd_pr__nfet_01v8_lvt 20 4 1 vss vss vss vss}
-    {m1n_a sky130_fd_pr__nfet_01v8_lvt 20 4 3 g_n vss a_n vss}
-    {mn1_a sky130_fd_pr__nfet_01v8_lvt 20 3.89 3 g_n vss n1 vss}
-    {mn1_b sky130_fd_pr__nfet_01v8_lvt 20 3.89 3 g_n vss n1 vss}
-    {m1n_b sky130_fd_pr__nfet_01v8_lvt 20 4 3 g_n vss a_n vss}
-    {dm4 sky130_fd_pr__nfet_01v8_lvt 20 4 1 vss vss vss vss}
-} {g_n vss a_n n1}]
-set capbase $base
-set base [expr {[lindex $row 0] + 3.0}]
-
-# Followers and the copy cascodes, each half in its own p-well
-set row [mos_row $base {
-    {m2p_a sky130_fd_pr__nfet_01v8_lvt 20 2 3 inp a_p d_p a_p}
-    {m2n_a sky130_fd_pr__nfet_01v8_lvt 20 2 3 inm a_n d_n a_n}
-    {m2n_b sky130_fd_pr__nfet_01v8_lvt 20 2 3 inm a_n d_n a_n}
-    {m2p_b sky130_fd_pr__nfet_01v8_lvt 20 2 3 inp a_p d_p a_p}
-    {mp1c_a sky130_fd_pr__nfet_01v8_lvt 20 2 9 inp p1 x p1}
-    {mn1c_a sky130_fd_pr__nfet_01v8_lvt 20 2 9 inm n1 sum n1}
-    {mn1c_b sky130_fd_pr__nfet_01v8_lvt 20 2 9 inm n1 sum n1}
-    {mp1c_b sky130_fd_pr__nfet_01v8_lvt 20 2 9 inp p1 x p1}
-} {inp d_p a_p p1 x vdd sum n1 a_n d_n inm} 2.0 1]
-set base [isolate $row $base [lindex $row 4]]
-
-
-# Source devices M3 of P with their copies, then their cascodes
-set row [mos_row $base {
-    {dm5 sky130_fd_pr__pfet_01v8 21.43 0.18 1 vdd vdd vdd vdd}
-    {m3p_a sky130_fd_pr__pfet_01v8 21.43 0.18 28 d_p vdd s3_p vdd}
-    {mp3_a sky130_fd_pr__pfet_01v8 21.43 0.18 28 d_p vdd p3 vdd}
-    {mp3_m sky130_fd_pr__pfet_01v8 21.43 0.18 1 d_p vdd p3 vdd}
-    {mp3_b sky130_fd_pr__pfet_01v8 21.43 0.18 28 d_p vdd p3 vdd}
-    {m3p_b sky130_fd_pr__pfet_01v8 21.43 0.18 28 d_p vdd s3_p vdd}
-    {dm6 sky130_fd_pr__pfet_01v8 21.43 0.18 1 vdd vdd vdd vdd}
-    {m3cp_a sky130_fd_pr__pfet_01v8 21.43 0.5 7 vcp s3_p a_p vdd}
-    {mp3c_a sky130_fd_pr__pfet_01v8 21.43 0.5 7 vcp p3 y vdd}
-    {mp3c_b sky130_fd_pr__pfet_01v8 21.43 0.5 7 vcp p3 y vdd}
-    {m3cp_b sky130_fd_pr__pfet_01v8 21.43 0.5 7 vcp s3_p a_p vdd}
-} {d_p vdd s3_p p3 vcp a_p y}]
-set base [expr {[lindex $row 0] + 2.0}]
-
-# M3 of N with its direct copies
-set row [mos_row $base {
-    {dm7 sky130_fd_pr__pfet_01v8 21.43 0.18 1 vdd vdd vdd vdd}
-    {m3n_a sky130_fd_pr__pfet_01v8 21.43 0.18 28 d_n vdd s3_n vdd}
-    {mn3_a sky130_fd_pr__pfet_01v8 21.43 0.18 28 d_n vdd n3 vdd}
-    {mn3_m sky130_fd_pr__pfet_01v8 21.43 0.18 1 d_n vdd n3 vdd}
-    {mn3_b sky130_fd_pr__pfet_01v8 21.43 0.18 28 d_n vdd n3 vdd}
-    {m3n_b sky130_fd_pr__pfet_01v8 21.43 0.18 28 d_n vdd s3_n vdd}
-    {dm8 sky130_fd_pr__pfet_01v8 21.43 0.18 1 vdd vdd vdd vdd}
-    {m3cn_a sky130_fd_pr__pfet_01v8 21.43 0.5 7 vcp s3_n a_n vdd}
-    {mn3c_a sky130_fd_pr__pfet_01v8 21.43 0.5 7 vcp n3 sum vdd}
-    {mn3c_b sky130_fd_pr__pfet_01v8 21.43 0.5 7 vcp n3 sum vdd}
-    {m3cn_b sky130_fd_pr__pfet_01v8 21.43 0.5 7 vcp s3_n a_n vdd}
-} {d_n vdd s3_n n3 vcp a_n sum}]
-set base [expr {[lindex $row 0] + 2.0}]
-
-# PMOS flip mirror of P
-set row [mos_row $base {
-    {dm9 sky130_fd_pr__pfet_01v8 21.43 0.18 1 vdd vdd vdd vdd}
-    {mfi_a sky130_fd_pr__pfet_01v8 21.43 0.18 28 x vdd f1 vdd}
-    {mfo_a sky130_fd_pr__pfet_01v8 21.43 0.18 28 x vdd f2 vdd}
-    {mfo_b sky130_fd_pr__pfet_01v8 21.43 0.18 28 x vdd f2 vdd}
-    {mfi_b sky130_fd_pr__pfet_01v8 21.43 0.18 28 x vdd f1 vdd}
-    {dm10 sky130_fd_pr__pfet_01v8 21.43 0.18 1 vdd vdd vdd vdd}
-    {mfic_a sky130_fd_pr__pfet_01v8 21.43 0.5 7 vcp f1 x vdd}
-    {mfoc_a sky130_fd_pr__pfet_01v8 21.43 0.5 7 vcp f2 sum vdd}
-    {mfoc_b sky130_fd_pr__pfet_01v8 21.43 0.5 7 vcp f2 sum vdd}
-    {mfic_b sky130_fd_pr__pfet_01v8 21.43 0.5 7 vcp f1 x vdd}
-} {x vdd f1 f2 vcp sum}]
-set base [expr {[lindex $row 0] + 2.0}]
-
-set top [expr {[lindex $row 0] + 1.0}]
-
-# Capacitors over the rows: Cbat of N over M1 of N and the followers, Cbat
-# and Cc of P with Cc of N over the source rows.
-set ycap [expr {$capbase + 1.0}]
-cap_row {
-    {cbatn1 30 d_n g_n} {cbatn2 30 d_n g_n} {cbatn3 30 d_n g_n} {cbatn4 30 d_n g_n}
-} [expr {$left + 1.0}] $ycap {d_n 15.2}
-set ycap [expr {$ycap + 30.4 + 3.0}]
-cap_row {
-    {cbatp1 30 d_p g_p} {cbatp2 30 d_p g_p} {cbatp3 30 d_p g_p}
-} [expr {$left + 1.0}] $ycap {d_p 15.2}
-set ycap [expr {$ycap + 30.4 + 3.0}]
-cap_row {
-    {cbatp4 30 d_p g_p} {ccp 20 d_p vdd} {ccn 20 d_n vdd}
-} [expr {$left + 1.0}] $ycap {d_p 6.0 d_n 12.0}
-set ycap [expr {$ycap + 30.4 + 2.0}]
-if {$ycap > $top} {
-    set top $ycap
+# MIM
+# Cbat of N and both Cc over the switches, R and the copy cascodes; Cbat of
+# P over Rbat, the IB2 sinks and the inverters.
+set ycap -1.5
+cap_row [list {cbatn1 30 d_n g_n} {cbatn2 30 d_n g_n} {ccp 20 d_p vdd}] 1.5 $ycap {d_n 15.2 d_p 6.0}
+cap_row [list {cbatn3 30 d_n g_n} {cbatn4 30 d_n g_n} {ccn 20 d_n vdd}] 1.5 [expr {$ycap + 35.4}] {d_n 15.2}
+set xcap [expr {$column(right) + 1.0}]
+cap_row [list {cbatp1 30 d_p g_p} {cbatp2 30 d_p g_p}] $xcap $ycap {d_p 22.0}
+cap_row [list {cbatp3 30 d_p g_p} {cbatp4 30 d_p g_p}] $xcap [expr {$ycap + 35.4}] {d_p 22.0}
+set captop [expr {$ycap + 35.4 + 30.4}]
+if {$captop > $followerbase} {
+    error "layout: the MIM reaches the followers"
 }
 
 # TRUNKS AND PORTS
+set top [expr {max($lefttop, $righttop) + 1.0}]
 foreach net $trunks {
     set x [trunk_x $net]
-    rect metal3 [expr {$x - 0.25}] 0.0 [expr {$x + 0.25}] [expr {$top + 1.0}]
+    rect metal3 [expr {$x - 0.25}] -4.0 [expr {$x + 0.25}] $top
 }
-foreach net {vdd vss inp inm sum vbp vbq vqn vcp} {
+foreach net {vdd vss inp inm sum vbp vbq vqn vcp hi_on lo_off} {
     set x [trunk_x $net]
-    box [um [expr {$x - 0.25}]] [um $top] [um [expr {$x + 0.25}]] [um [expr {$top + 1.0}]]
+    box [um [expr {$x - 0.25}]] [um [expr {$top - 1.0}]] [um [expr {$x + 0.25}]] [um $top]
     label $net n metal3
     port make
 }
@@ -513,13 +943,20 @@ foreach net {vdd vss inp inm sum vbp vbq vqn vcp} {
 # Inner nets carry their schematic names, so that benches and the loop
 # helper find them in the extracted netlist.
 foreach {net name} {
-    a_p a_p a_n a_n d_p d_p d_n d_n g_p g_p g_n g_n
-    s3_p xp/s3 s3_n xn/s3 p3 xcopy/p3 n3 xcopy/n3 x xcopy/x f1 xcopy/f1
-    f2 xcopy/f2 y xcopy/y y2 xcopy/y2 y3 xcopy/y3 p1 xcopy/p1 n1 xcopy/n1
+    a_p a_p a_n a_n f_p f_p f_n f_n d_p d_p d_n d_n g_p g_p g_n g_n
+    hi hi lo lo x xcopy/x y xcopy/y p1 xcopy/p1 n1 xcopy/n1
 } {
     set x [trunk_x $net]
-    box [um [expr {$x - 0.25}]] [um [expr {$top - 1.0}]] [um [expr {$x + 0.25}]] [um $top]
+    box [um [expr {$x - 0.25}]] [um [expr {$top - 2.0}]] [um [expr {$x + 0.25}]] [um [expr {$top - 1.5}]]
     label $name n metal3
+}
+foreach {net name} {
+    s3_p xp/s3 s3_n xn/s3 p3 xcopy/p3 n3 xcopy/n3 f1 xcopy/f1 f2 xcopy/f2
+    y2 xcopy/y2 y3 xcopy/y3
+} {
+    lassign $track_at($net) x y
+    box [um $x] [um [expr {$y - 0.1}]] [um [expr {$x + 0.2}]] [um [expr {$y + 0.1}]]
+    label $name n metal2
 }
 select top cell
 lassign [box values] x1 y1 x2 y2
