@@ -2,24 +2,30 @@ Puflinear datasheet
 ===================
 
 Puflinear is a front end for a resistive sensor half-bridge on SKY130
-(sky130A). It amplifies the bridge's differential voltage by 2.5 V/V about a
-0.8 V reference, so ``out = vref + 2.5 (inp - inm)`` spans 0.3 to 1.3 V for
-inputs of up to +-200 mV. The output drives 5 pF. The channel runs from 1.6 to
-1.98 V over -40 to 85 C and draws 137 uA at 1.8 V.
+(sky130A). In its default range (range 0) it amplifies the bridge's
+differential voltage by 2.5 V/V about a 0.8 V reference, so
+``out = vref + 2.5 (inp - inm)`` spans 0.3 to 1.3 V for inputs of up to
++-200 mV. A second range (range 1) gives 10 V/V over +-50 mV. The output
+drives 5 pF. The channel runs from 1.6 to 1.98 V over -40 to 85 C and draws
+136 uA at 1.8 V.
 
 A class AB flipped voltage follower (FVF-AB) cell copies each input onto a
-low-impedance node, and R = 20 kOhm between the two nodes turns the
-difference into a current. Class AB copies of both cells deliver twice that
-current to the virtual ground ``sum`` of a two-stage Miller transimpedance
-stage with Rf = 25 kOhm. The gain 2 Rf / R is a 5:4 ratio of one
-res_high_po unit, so it holds over process and temperature. A replica cell
+low-impedance node, and R between the two nodes turns the difference into a
+current. Class AB copies of both cells deliver twice that current to the
+virtual ground ``sum`` of a two-stage Miller transimpedance stage with
+Rf = 25 kOhm. R is a string of eight 2.5 kOhm res_high_po units and Rf ten of
+the same unit: range 0 takes the whole string (20 kOhm) and range 1 its two
+centre units (5 kOhm), switched at Kelvin taps, so each cell's sense and
+force reach a tap through switches of their own and no switch is in the
+gain. The gain 2 Rf / R is a ratio of one unit, so it holds over process
+and temperature. A replica cell
 with a servo holds each cell's quiescent current to the bias reference,
 while the peak signal current is 20 uA from about 4 uA of quiescent current.
 
 .. code-block:: text
 
     inp ──10k── ┌──────────── gm_core (drawn) ─────────────┐
-                │ fvfab P ─ a_p ──R 20k── a_n ─ fvfab N     │
+                │ fvfab P ─ R string, range switches ─ N    │
     inm ──10k── │ class AB copies (N direct, P flipped) ────┼ sum ┐   ┌── tia ───────────┐
                 └──────▲ vbp vbq vqn vcp ───────────────────┘     └───┤ two-stage Miller │── out (5 pF)
                 ┌──────┴── quiescent ───────────────────────┐         │ Rf 25k, Cf       │
@@ -64,6 +70,20 @@ Pins
      - output
      - 0.3 to 1.3 V
      - the load, up to 5 pF
+   * - ``hi_on``
+     - input
+     - 0 or ``vdd``
+     - range control, CMOS level: high closes the range 1 switches
+   * - ``lo_off``
+     - input
+     - 0 or ``vdd``
+     - range control, CMOS level: high opens the range 0 switches
+
+Both control inputs low is range 0 and both high is range 1. A range change
+is make-before-break: ``hi_on`` rises before ``lo_off``, and ``lo_off``
+falls before ``hi_on``. With ``hi_on`` high and ``lo_off`` low both switch
+pairs are closed and the gain lies between the two ranges. The range-change
+sequence has no logic of its own yet, and its settling is not characterised.
 
 Operating conditions
 --------------------
@@ -80,7 +100,7 @@ Operating conditions
    * - Input common mode
      - 0.8 V (bridge excited from 1.6 V)
    * - Differential input ``inp - inm``
-     - -200 to +200 mV
+     - -200 to +200 mV in range 0, -50 to +50 mV in range 1
    * - Source impedance
      - 10 kOhm on each input (20 kOhm bridge arms)
    * - Reference ``vref``
@@ -115,30 +135,30 @@ Verilog-A model with parameters from that corner's block runs.
      - Source
    * - Gain, best fit over +-200 mV
      - 2.425 to 2.575
-     - 2.483
-     - 2.500
-     - 2.504
+     - 2.495
+     - 2.506
+     - 2.508
      - V/V
      - extracted
    * - Output error against 0.8 V + 2.5 x input, settled, at -200, 0,
        +200 mV
      - at most 25
-     - 0.58
-     - 0.58
-     - 4.58
+     - 1.24
+     - 1.24
+     - 2.08
      - mV
      - extracted
    * - THD, 400 mVpp at 1 kHz, transient
      - at most 0.5 (0.2 stretch)
-     - 0.025
-     - 0.025
-     - 0.065
+     - 0.019
+     - 0.021
+     - 0.034
      - %
      - extracted
    * - Offset sigma, 40 mismatch samples at ss
      - at most 4
      -
-     - 1.56
+     - 1.35
      -
      - mV
      - extracted
@@ -151,88 +171,176 @@ Verilog-A model with parameters from that corner's block runs.
      - extracted
    * - -3 dB bandwidth into 5 pF
      - at least 200
-     - 1066
-     - 1566
-     - 2318
+     - 1161
+     - 1871
+     - 3228
      - kHz
      - extracted
    * - Supply current, 1.8 V, 27 C
      - at most 170
      -
-     - 136.6
+     - 135.9
      -
      - uA
      - extracted
    * - Phase margin, FVF-AB cell on ``inp``, at -200, 0, +200 mV
      - at least 45
-     - 64.7
-     - 65.2
-     - 65.2
+     - 54.8
+     - 57.2
+     - 57.6
      - deg
      - extracted
    * - Phase margin, FVF-AB cell on ``inm``, at -200, 0, +200 mV
      - at least 45
-     - 61.8
-     - 64.1
-     - 65.5
+     - 53.8
+     - 56.9
+     - 58.2
      - deg
      - extracted
    * - Phase margin, transimpedance loop over the output range
      - at least 45
-     - 77.4
-     - 78.7
-     - 78.7
+     - 76.7
+     - 78.6
+     - 78.6
      - deg
      - extracted
    * - Phase margin, quiescent servo and replica loop
      - at least 45
-     - 66.6
-     - 67.9
-     - 68.8
+     - 66.8
+     - 68.0
+     - 68.9
      - deg
      - extracted
-   * - Start-up, bias current within 10 % after a 1 ms supply ramp
+   * - Start-up, bias and cell currents within 10 % after a 1 ms supply
+       ramp
      - at most 100
      - 0
      - 0
-     - 6.9
+     - 8.1
      - us
      - extracted
    * - Input noise at 10 kHz, noiseless source (stretch)
      - at most 50
      -
-     - 92.8
+     - 86.4
      -
      - nV/rtHz
      - extracted, missed
    * - DC transfer curve of the model against the transistors, worst over
        +-200 mV
      - at most 10
-     - 0.16
-     - 0.16
-     - 0.30
+     - 0.13
+     - 0.15
+     - 0.26
      - mV
      - model against extracted
    * - Gain A of the model (Gm x Rt)
      - 2.425 to 2.575
-     - 2.486
-     - 2.500
-     - 2.504
+     - 2.495
+     - 2.506
+     - 2.507
      - V/V
      - model
    * - Core area, bounding box of ``gm_core``
      - reported
      -
-     - 34,043
+     - 32,967
      -
      - um2
      - layout
 
-Noise at 10 kHz is a stretch figure of the
-specification, and the channel misses it. It was estimated at 45 to
-52 nV/rtHz before the design, and 92.8 nV/rtHz was simulated at tt. The IB2
-sinks of the cells and the halves of the NMOS flip mirror lead the
-contributions.
+Noise at 10 kHz is a stretch figure of the specification, and the channel
+misses it. It was estimated at 45 to 52 nV/rtHz before the design, and
+86.4 nV/rtHz was simulated at tt. The IB2 sinks of the cells and the halves
+of the NMOS flip mirror lead the contributions.
+
+Range 1
+-------
+
+Range 1 is characterised by the same run, with both control inputs at
+``vdd``, against the same limits as range 0 (the error and offset referred
+to 10 V/V) and its own stretch figure for noise. These are rows of the
+project's own, not of the specification. The model covers range 0 only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 8 8 8 10 14
+
+   * - Parameter
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Gain, best fit over +-50 mV
+     - 9.7 to 10.3
+     - 9.932
+     - 10.005
+     - 10.005
+     - V/V
+     - extracted
+   * - Output error against 0.8 V + 10 x input, settled, at -50, 0,
+       +50 mV
+     - at most 25
+     - 0.32
+     - 0.32
+     - 3.58
+     - mV
+     - extracted
+   * - THD, 100 mVpp at 1 kHz, transient
+     - at most 0.5
+     - 0.015
+     - 0.015
+     - 0.027
+     - %
+     - extracted
+   * - Offset sigma, 40 mismatch samples at ss
+     - at most 4
+     -
+     - 0.69
+     -
+     - mV
+     - extracted
+   * - Samples meeting gain and THD, of 40 at ss
+     - at least 0.95
+     -
+     - 1.00
+     -
+     -
+     - extracted
+   * - -3 dB bandwidth into 5 pF
+     - at least 200
+     - 776
+     - 1281
+     - 2388
+     - kHz
+     - extracted
+   * - Phase margin, FVF-AB cell on ``inp``, at -50, 0, +50 mV
+     - at least 45
+     - 65.0
+     - 71.5
+     - 78.0
+     - deg
+     - extracted
+   * - Phase margin, FVF-AB cell on ``inm``, at -50, 0, +50 mV
+     - at least 45
+     - 60.2
+     - 66.8
+     - 71.6
+     - deg
+     - extracted
+   * - Input noise at 10 kHz, noiseless source (stretch)
+     - at most 35
+     -
+     - 41.6
+     -
+     - nV/rtHz
+     - extracted, missed
+
+Range 1's noise is lower because the If and IB2 sources of each cell reach
+the input as a current through 1/gm2 plus half the sense resistance, which
+falls to a quarter in range 1.
 
 Typical curves
 --------------
@@ -240,27 +348,27 @@ Typical curves
 .. figure:: datasheet_dc.png
 
    DC transfer curve and its error against 0.8 V + 2.5 x input at tt, ss and
-   ff. Transistors with the extracted core (solid) and the Verilog-A model
+   ff, range 0. Transistors with the extracted core (solid) and the Verilog-A model
    (dashed), from ``signoff sim signoff/puflinear.toml model``, which
    ``make datasheet`` runs.
 
 .. figure:: datasheet_ac.png
 
-   Gain against frequency into 5 pF at tt, ss and ff. Transistors with the
+   Gain against frequency into 5 pF at tt, ss and ff, range 0. Transistors with the
    extracted core from ``signoff sim signoff/puflinear.toml ac``, and the
    model's single pole from the model run above, both made by
    ``make datasheet``.
 
 .. figure:: datasheet_thd.png
 
-   THD at 1 kHz against amplitude at tt. Transistors with the extracted core
+   THD at 1 kHz against amplitude at tt, range 0. Transistors with the extracted core
    and the Verilog-A model, from the record ``doc/thd_amplitude.txt`` that
    ``make thd-record`` writes.
 
-At tt the transistors' THD rises from 0.009 % at 100 mVpp to 0.025 % at
-400 mVpp, and the second harmonic leads at every amplitude. The model's
-compression is odd-order only, so it gives 0.0004 to 0.006 % there and
-understates the channel's distortion by 4 to 25 times. The transistor
+At tt in range 0 the transistors' THD rises from 0.0046 % at 100 mVpp to
+0.021 % at 400 mVpp, mostly even-order. The model's compression is
+odd-order only, so it gives 0.0003 to 0.005 % there and understates the
+channel's distortion by 4 to 16 times. The transistor
 figures are the ones to design with.
 
 Layout
@@ -271,8 +379,9 @@ Layout
    The drawn transconductor core, from ``build/layout/gm_core.gds`` as
    ``make layout`` writes it, rendered by ``make png``.
 
-The core is 173.6 x 196.1 um (34,043 um2). It holds both FVF-AB cells, R,
-the Rbat resistors, the compensation capacitors and the class AB copies.
+The core is 181.4 x 181.7 um (32,967 um2). It holds both FVF-AB cells, the
+R string with its range switches and their inverters, the Rbat resistors,
+the compensation capacitors and the class AB copies.
 The bias reference, the quiescent cell and the transimpedance stage are
 not drawn yet, so the area of the whole channel is not known.
 
@@ -288,10 +397,11 @@ ports ``inp inm vref out``:
   (10 Ohm), so that it drives the 5 pF load.
 
 The inputs and ``vref`` draw no current, and the output current returns to
-ground. The single pole meets the channel's response near the -3 dB
-frequency (1066 to 2318 kHz over the corners against the model's 1125 to
-2229 kHz), but above about 3 MHz the transistors fall faster, so the model
-shows about 30 dB more gain at 100 MHz. The model has no supply pin, no supply current, no noise, no even
+ground. The single pole lies under the channel's -3 dB frequency: 1575,
+1101 and 2211 kHz against 1871, 1161 and 3228 kHz at tt, ss and ff, so the
+model's bandwidth is 16 %, 5 % and 32 % low. Above about 5 MHz the
+transistors fall faster, so the model shows some 30 dB more gain at
+100 MHz. The model has no supply pin, no supply current, no noise, no even
 order distortion and no limit on the output swing. Its parameters are fitted
 by the ``model`` bench (``tcl/model.tcl``) from two block runs at the same
 corner. The core's run holds ``sum`` at the transimpedance stage's input and
@@ -309,20 +419,20 @@ Then ``a`` = Gm x Rt.
      - ``c3`` (1/V^2)
      - ``fp`` (kHz)
    * - tt
-     - 2.5000
-     - -0.125
-     - 0.0056
-     - 1596.5
+     - 2.5056
+     - 0.053
+     - -0.0049
+     - 1574.8
    * - ss
-     - 2.4865
-     - 0.184
-     - 0.0559
-     - 1124.8
+     - 2.4948
+     - 0.178
+     - 0.0041
+     - 1101.0
    * - ff
-     - 2.5043
-     - -0.617
-     - -0.0013
-     - 2228.8
+     - 2.5074
+     - -0.152
+     - -0.0047
+     - 2210.9
 
 To simulate the model in ngspice, compile it once and load it before the
 circuit is read:
@@ -332,7 +442,7 @@ circuit is read:
     openvaf va/puflinear.va -o puflinear.osdi
 
     * in the deck
-    .model channel puflinear_va a=2.5 vos=-0.125m c3=0.0056 fp=1.5965meg
+    .model channel puflinear_va a=2.5056 vos=0.053m c3=-0.0049 fp=1.5748meg
     n1 inp inm vref out channel
     .control
     pre_osdi puflinear.osdi
@@ -346,18 +456,16 @@ key.
 Open figures
 ------------
 
-- Noise at 10 kHz is 92.8 nV/rtHz at tt against the stretch figure of
-  50 nV/rtHz.
+- Noise at 10 kHz is 86.4 nV/rtHz at tt against the stretch figure of
+  50 nV/rtHz in range 0, and 41.6 nV/rtHz against 35 nV/rtHz in range 1.
 - The quiescent current follows the bias reference, which is PTAT. The
-  replica's M3 carries 2.79 uA at ss and 5.53 uA at ff against 4 uA within
+  replica's M3 carries 2.76 uA at ss and 5.50 uA at ff against 4 uA within
   30 %, an aim of the design review. Every row of the specification is met
   with that spread.
-- The M1 copy-to-M1 current ratio moves 1.0 % over +-200 mV at ss in the
-  core's block bench (schematic), against an aim of 0.5 %. Gain, THD and the
-  output error hold on the extracted core.
-- The core's own row (transconductance within 3 % of 2/R) misses at -200 mV
-  at two crossing corners, 3.24 % at fs, -40 C and 3.51 % at ss with low res
-  and cap. It holds at tt, ss and ff, and the channel's gain, THD and error
-  hold at those crossings.
-- The model's distortion is odd-order only and understates the channel's
-  THD, as the THD plot shows.
+- The M1 copy-to-M1 current ratio moves 1.2 % over +-200 mV at ss in the
+  core's block bench (schematic, bias from the bias block), against an aim
+  of 0.5 %. Gain, THD and the output error hold on the extracted core.
+- The model covers range 0 only, and its distortion is odd-order only and
+  understates the channel's THD, as the THD plot shows.
+- The chopped transimpedance stage and the range-control logic are not
+  built yet.

@@ -2,15 +2,20 @@
 
 Puflinear is an analog front end for a resistive sensor on SKY130 (sky130A). A
 half-bridge of 20 kOhm arms, excited from 1.6 V, drives the two inputs through
-10 kOhm each, and the channel gives `out = vref + 2.5 (inp - inm)` for up to
-+-200 mV of input, so `out` spans 0.3 to 1.3 V about the 0.8 V reference into
-5 pF. It runs from 1.6 to 1.98 V over -40 to 85 C.
+10 kOhm each. In its default range the channel gives
+`out = vref + 2.5 (inp - inm)` for up to +-200 mV of input, so `out` spans 0.3
+to 1.3 V about the 0.8 V reference into 5 pF. A second range gives 10 V/V over
++-50 mV. It runs from 1.6 to 1.98 V over -40 to 85 C.
 
 A class AB flipped voltage follower (FVF-AB) transconductor copies each input
-onto a low-impedance node. R = 20 kOhm between the two nodes turns the
-difference into a current, and class AB copies deliver twice that current to
-the virtual ground of a two-stage Miller transimpedance stage with
-Rf = 25 kOhm. The gain 2 Rf / R is a 5:4 ratio of one res_high_po unit. A
+onto a low-impedance node. R between the two nodes turns the difference into
+a current, and class AB copies deliver twice that current to the virtual
+ground of a two-stage Miller transimpedance stage with Rf = 25 kOhm. R is a
+string of eight 2.5 kOhm units, and Rf ten of the same unit. Range 0 takes the
+whole string (20 kOhm, 2.5 V/V) and range 1 its two centre units (5 kOhm,
+10 V/V), switched where an instrumentation amplifier sets its gain. Each
+cell's follower source (sense) and its class AB drains (force) reach a tap
+through switches of their own, so no switch resistance is in the gain. A
 replica cell and a servo hold the class AB quiescent current to the bias
 reference at every corner.
 
@@ -23,15 +28,34 @@ reference at every corner.
    │                                        vbp vbq vqn vcp
    │                                     ┌──────────────▼───────────────┐
    │            inp ──10k──────────────► │ gm_core (drawn)              │
-   │                                     │ fvfab P ─ a_p ─R 20k─ a_n ─  │
-   │            inm ──10k──────────────► │ fvfab N, class AB copies     │
+   │                                     │ fvfab P ─ a_p/f_p ─┐         │
+   │                                     │  R: e_p ─3u─ s_p ─2u─ s_n    │
+   │                                     │     ─3u─ e_n, range switches │
+   │            inm ──10k──────────────► │ fvfab N ─ a_n/f_n ─┘         │
+   │        hi_on, lo_off ─────────────► │ class AB copies              │
    │                                     └──────────────┬───────────────┘
    │ ib_tia                                             │ sum
    │                                     ┌──────────────▼───────────────┐
    └────────────────────────────────────►│ tia: two-stage Miller        ├──► out (5 pF)
-                                vref ───►│ Rf 25k, Cf, vref 0.8 V       │
+                                vref ───►│ Rf 10 x 2.5k, Cf, vref 0.8 V │
                                          └──────────────────────────────┘
 ```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.6 to 1.98 V |
+| inp, inm | in | differential input from the bridge, common mode 0.8 V |
+| vref | in | output reference, 0.8 V |
+| out | out | vref + 2.5 (inp - inm) in range 0, vref + 10 (inp - inm) in range 1, into 5 pF |
+| hi_on | in | CMOS level on vdd, high closes the range 1 switches |
+| lo_off | in | CMOS level on vdd, high opens the range 0 switches |
+
+`hi_on = lo_off = 0` is range 0, the default, and both high is range 1. A
+range change must be make-before-break: `hi_on` rises before `lo_off`, and
+`lo_off` falls before `hi_on`. With `hi_on` high and `lo_off` low both
+switch pairs are closed and the gain lies between the two ranges.
 
 ## Results
 
@@ -42,59 +66,86 @@ layout (capacitance only, from `build/layout/gm_core.gds`) in every row, the
 (transistors with junction areas and estimated wire loads). The model row
 compares the Verilog-A model, with parameters from that corner's block runs,
 with the same transistors. Corners: tt (1.8 V, 27 C), ss (1.6 V, -40 C, res
-and cap high), ff (1.98 V, 85 C, res and cap low). The datasheet,
+and cap high), ff (1.98 V, 85 C, res and cap low). Each bench runs range 0
+(`hi_on` and `lo_off` on `vss`) and range 1 (both on `vdd`) in the same run
+and mismatch sample. Sign-off's own table (`spec/table.md`) labels every row
+"met on the schematic"; that label is wrong for the core, which the run's
+netlists take from the extraction, and is listed as a fault of the tool. The
+source column here is the one to read. The datasheet,
 [`doc/datasheet.rst`](doc/datasheet.rst), gives the same figures as min,
 typical and max with pins, operating conditions, plots and the model.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Channel error against 0.8 V + 2.5 x input (`function_tt`, `function`) | at most 25 mV | 0.58 | 4.58 | 2.66 | extracted core |
-| Gain, best fit over +-200 mV | 2.425 to 2.575 V/V | 2.500 | 2.483 | 2.504 | extracted core |
-| THD, 400 mVpp at 1 kHz, transient | at most 0.5 % (0.2 % stretch) | 0.025 | 0.065 | 0.037 | extracted core |
-| Phase margin, FVF-AB cell on inp | at least 45 deg | 65.2 | 65.2 | 64.7 | extracted core |
-| Phase margin, FVF-AB cell on inm | at least 45 deg | 64.1 | 65.5 | 61.8 | extracted core |
-| Phase margin, transimpedance loop over the output range | at least 45 deg | 78.7 | 78.3 | 77.4 | extracted core |
-| Phase margin, quiescent-current servo and replica loop | at least 45 deg | 67.9 | 68.8 | 66.6 | extracted core |
-| Offset sigma, 40 mismatch samples | at most 4 mV | | 1.56 | | extracted core |
+| **Range 0 (2.5 V/V), the specification's rows** | | | | | |
+| Channel error against 0.8 V + 2.5 x input (`function_tt`, `function`) | at most 25 mV | 1.24 | 1.32 | 2.08 | extracted core |
+| Gain, best fit over +-200 mV | 2.425 to 2.575 V/V | 2.506 | 2.495 | 2.508 | extracted core |
+| THD, 400 mVpp at 1 kHz, transient | at most 0.5 % (0.2 % stretch) | 0.021 | 0.034 | 0.019 | extracted core |
+| Phase margin, FVF-AB cell on inp | at least 45 deg | 57.2 | 57.6 | 54.8 | extracted core |
+| Phase margin, FVF-AB cell on inm | at least 45 deg | 56.9 | 58.2 | 53.8 | extracted core |
+| Phase margin, transimpedance loop over the output range | at least 45 deg | 78.6 | 78.2 | 76.7 | extracted core |
+| Phase margin, quiescent-current servo and replica loop | at least 45 deg | 68.0 | 68.9 | 66.8 | extracted core |
+| Offset sigma, 40 mismatch samples | at most 4 mV | | 1.35 | | extracted core |
 | Samples meeting gain and THD, of 40 | at least 0.95 | | 1.00 | | extracted core |
-| -3 dB bandwidth into 5 pF | at least 200 kHz | 1566 | 1066 | 2318 | extracted core |
-| Supply current | at most 170 uA | 136.6 | | | extracted core |
-| Start-up, t90 after a 1 ms ramp | at most 100 us | 0 | 6.9 | 0 | extracted core |
-| Noise at 10 kHz, input-referred (stretch) | at most 50 nV/rtHz | 92.8 | | | extracted core, missed |
-| DC agreement of the Verilog-A model, worst over +-200 mV | at most 10 mV | 0.16 | 0.30 | 0.25 | model against extracted core |
-| Core area, bounding box of `gm_core` (reported) | 40,000 um2 in the plan | 34,043 um2 | | | layout |
+| -3 dB bandwidth into 5 pF | at least 200 kHz | 1871 | 1161 | 3228 | extracted core |
+| Supply current | at most 170 uA | 135.9 | | | extracted core |
+| Start-up, t90 after a 1 ms ramp | at most 100 us | 0 | 8.1 | 0 | extracted core |
+| Noise at 10 kHz, input-referred (stretch) | at most 50 nV/rtHz | 86.4 | | | extracted core, missed |
+| DC agreement of the Verilog-A model, worst over +-200 mV | at most 10 mV | 0.15 | 0.26 | 0.13 | model against extracted core |
+| Core area, bounding box of `gm_core` (reported) | 40,000 um2 in the plan | 32,967 um2 | | | layout |
+| **Range 1 (10 V/V), the project's own rows** | | | | | |
+| Channel error against 0.8 V + 10 x input, -50, 0, +50 mV (`function_r1`) | at most 25 mV | 0.32 | 3.58 | 0.59 | extracted core |
+| Gain, best fit over +-50 mV (`gain_r1`) | 9.7 to 10.3 V/V | 10.005 | 9.932 | 10.002 | extracted core |
+| THD, 100 mVpp at 1 kHz, transient (`thd_r1`) | at most 0.5 % | 0.015 | 0.027 | 0.016 | extracted core |
+| Phase margin, FVF-AB cell on inp, -50, 0, +50 mV (`pm_fvf_p_r1`) | at least 45 deg | 71.5 | 78.0 | 65.0 | extracted core |
+| Phase margin, FVF-AB cell on inm (`pm_fvf_n_r1`) | at least 45 deg | 66.8 | 71.6 | 60.2 | extracted core |
+| -3 dB bandwidth into 5 pF (`bandwidth_r1`) | at least 200 kHz | 1281 | 776 | 2388 | extracted core |
+| Offset sigma, the same 40 samples (`offset_r1`) | at most 4 mV | | 0.69 | | extracted core |
+| Samples meeting gain and THD, of 40 (`yield_r1`) | at least 0.95 | | 1.00 | | extracted core |
+| Noise at 10 kHz, input-referred (`noise_r1`, stretch) | at most 35 nV/rtHz | 41.6 | | | extracted core, missed |
 
 Three rows of the project's own hold cases of the design review: the replica
-cell's own loop (`pm_replica_loop`, 67.9, 68.8 and 66.6 degrees), its
-quiescent current after the supply ramp (`startup_quiescent`, 0, 6.9 and
+cell's own loop (`pm_replica_loop`, 68.0, 68.9 and 66.8 degrees), its
+quiescent current after the supply ramp (`startup_quiescent`, 0, 8.1 and
 0 us), and the gain A of the model, Gm of the core times Rt of the
-transimpedance stage from their block runs (`model_a`, 2.500, 2.486 and
-2.504 V/V against 2.5 within 3 %). Two planted circuit faults must fail their
-rows: `open_startup` (the start-up device's drain left open) fails `startup`,
-and `rf_unit_short` (one of the five Rf units left out of `tia`) brings the
-model's A to about 2.0 and fails `model_a`. The crossing corners (sf and fs at both temperatures, ff at 1.6 V, ss
-at 1.98 V, and ss and ff with res and cap swapped) are recorded in
-`doc/crossings.txt` by `make crossings`, also on the extracted core: the
-channel error stays within 4.9 mV and every loop keeps at least 62 degrees
-there.
+transimpedance stage from their block runs (`model_a`, 2.506, 2.495 and
+2.507 V/V against 2.5 within 3 %). The model and its rows are of range 0.
+Range 1's rows hold range 0's limits, with the error taken against
+0.8 V + 10 x input, and its noise row has its own stretch figure.
+Two planted circuit faults must fail their rows: `open_startup` (the
+start-up device's drain left open) fails `startup` (1400 us at tt), and
+`rf_unit_short` (one of the ten Rf units left out of `tia`) brings the
+model's A to 2.245 to 2.257 and fails `model_a`. The start-up row takes the
+worst of the bias outputs, Q's M3 current and the M3 drive of P and N.
+The crossing corners (sf and fs at both temperatures, ff at 1.6 V, ss at
+1.98 V, and ss and ff with res and cap swapped) are recorded in
+`doc/crossings.txt` by `make crossings`, also on the extracted core and in
+both ranges: the channel error stays within 1.7 mV in range 0
+and 4.2 mV in range 1, the gain within 2.494 to 2.506 and 9.925 to
+10.003 V/V, and every loop keeps at least 52.8 degrees (the FVF-AB cell on
+`inp` at ss with res and cap swapped).
 
 The drawn core has its own configuration, `signoff/gm_core.toml`. Its
 `signoff run` checks DRC in Magic and KLayout, the netgen match against
-`spice/gm_core.spice` and extraction, and one row of its own: the core's
-incremental transconductance at -200, 0 and +200 mV, with `sum` loaded by the
-transimpedance stage, lies within 3 % of 2/R. In that run, on the extracted
-core, it is 0.11 % off at tt, 2.34 % at ss (at -200 mV) and 0.32 % at ff. In
-`make crossings`, also on the extracted core, it misses at -200 mV at two
-crossing corners (3.24 % at fs, -40 C and 3.51 % at ss with low res and cap),
-which is listed as open.
+`spice/gm_core.spice` and extraction, and two rows of its own: the core's
+incremental transconductance, with `sum` loaded by the transimpedance stage,
+lies within 3 % of 2/R at -200, 0 and +200 mV in range 0 (`gm_tracking`), and
+of 2/R of the two sense units at -50, 0 and +50 mV in range 1
+(`gm_tracking_r1`). In that run, on the extracted core, it is 0.15, 0.74 and
+0.12 % off in range 0 and 1.51, 2.22 and 1.56 % off in range 1 at tt, ss
+and ff. Range 1 sits lower because each cell's tap impedance, some 50 Ohm,
+adds to the 5 kOhm of the sense units; the sense units are drawn 1.6 % short
+so that the channel's gain comes out at 10 V/V. In `make crossings`, also on the extracted
+core, it is at most 0.84 % off in range 0 and 2.26 % in range 1.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `signoff/gm_core.toml` and `signoff/puflinear.toml` both end in
 `SIGNOFF PASS`. `signoff/pending` still lists what is measured and unmet
-outside the locked rows, each with its reason: the noise stretch row, the
-review aims that are still open, the core's own row at two crossings, and one
-limit of the sign-off tool (on schematic runs it writes `fvfab` twice,
-identically). `make test` prints that list at its end.
+outside the locked rows, each with its reason: the two noise stretch rows,
+the review aims that are still open (quiescent spread, copy tracking),
+one fault of the sign-off tool (the labels of its table), and the
+chopped transimpedance stage with its logic, which is not built yet.
+`make test` prints that list at its end.
 
 ## Layout
 
@@ -106,21 +157,28 @@ from this tree.
 The transconductor core is drawn by one Magic Tcl script,
 `layout/gm_core.tcl`, which places the kit's generated devices
 (`magic::gencell`) and draws straight straps. `make layout` writes
-`build/layout/gm_core.gds` (173.6 x 196.1 um, 34,043 um2 as sign-off measures
-the bounding box), and `make png` renders the picture above from that GDS
-with `scripts/layout_png.py` and KLayout's Python module.
+`build/layout/gm_core.gds` (181.4 x 181.7 um, 32,967 um2 as sign-off measures
+the bounding box, range switches and inverters included), and `make png`
+renders the picture above from that GDS with `scripts/layout_png.py` and
+KLayout's Python module.
 
-- Metal3 trunks run in a channel on the left, one a net, and every port is
-  labelled on its trunk at the cell edge.
+- Metal3 trunks run in a channel between two columns of rows, one trunk a
+  net shared between rows, and every port is labelled on its trunk at the
+  cell edge.
+- Each common-centroid group (M1 with its copy, M3 with its copies, the PMOS
+  and NMOS flip pairs, the If sources) is one strip of unit fingers at one
+  pitch inside one guard ring, with its end dummies inside the ring at the
+  units' pitch and the trim finger inside the array.
 - The followers of P and N sit in halves A B B A, each half in its own p-well
-  inside one deep n-well, with the LVT cascodes of the M1 copies beside them
-  in the same order.
-- M1, M3 and their copies, and the flip pairs, are common-centroid groups
-  with end dummies, their cascodes in rows beside them.
-- The four R units sit in one row with end dummies, and the Rbat strips of P
-  and N are interleaved.
-- The MIM units (Cbat, Cc) sit over the device rows, which use metal1 and
-  metal2 only.
+  inside one deep n-well, with the LVT cascodes of the M1 copies folded in
+  two rows beside them in the same well.
+- R is one row of eight units and two end dummies at one pitch, the two
+  sense units at its centre. The range switches of P and N sit mirrored
+  beside it in the same ring, with sense (`a`) and force (`f`) strapped
+  separately to each tap. The Rbat strips of P and N are interleaved.
+- The MIM units (Cbat, Cc, at most 30 x 30 um each) sit over the range
+  switches, R, Rbat, the IB2 sinks, the inverters and the copy cascodes, and
+  over no matched group.
 
 ## Set-up and commands
 
@@ -143,19 +201,19 @@ Debian 13 has no package of Magic or OpenVAF.
 | `make datasheet` | Runs the `model` and `ac` benches at tt, ss and ff and remakes the datasheet's plots in `doc/` (installs gnuplot from Debian's packages where it is missing) |
 | `make thd-record` | THD at 1 kHz for 100 to 400 mVpp at tt, transistors and model, recorded in `doc/thd_amplitude.txt` |
 | `make if-mismatch` | The DC bench at ss with mismatch on the If sources and IB2 sinks alone, 40 samples on the schematic, recorded in `doc/if_mismatch.txt` |
-| `make crossings` | The block benches, the core's own bench and the channel's channel, DC, start-up and loop benches at the crossing corners, recorded in `doc/crossings.txt` |
+| `make crossings` | The block benches, the core's own bench and the channel's channel, DC, start-up and loop benches at the crossing corners, in both ranges where a bench holds the core, eight runs at a time, recorded in `doc/crossings.txt` |
 
 ## Blocks
 
 | Block | File | Ports | Contents |
 |---|---|---|---|
-| `puflinear` | `spice/puflinear.spice` | vdd vss inp inm vref out | bias, quiescent, gm_core, tia and the wire loads between them |
+| `puflinear` | `spice/puflinear.spice` | vdd vss inp inm vref out hi_on lo_off | bias, quiescent, gm_core, tia and the wire loads between them |
 | `bias` | `spice/bias.spice` | vdd vss ib_core ib_tia | beta multiplier (nfet_01v8, K = 4, 25 kOhm of res_high_po), start-up inverter and injector, cascoded 4 uA outputs |
 | `quiescent` | `spice/quiescent.spice` | vdd vss vref ib_core vbp vbq vqn vcp | replica cell Q on vref, ib_core input, follower and cascode bias, servo with its integrator, IB2 control |
-| `gm_core` | `spice/gm_core.spice` | vdd vss inp inm sum vbp vbq vqn vcp | the drawn core (`layout/gm_core.tcl`): cells P and N, R (4 units), class AB copies, no wire loads |
-| `fvfab` | `spice/fvfab.spice` | vdd vss in a d g vbp vbq vqn vcp | one FVF-AB cell, in halves A and B of unit fingers: follower in isolated p-wells, shunt, cascoded class AB source, If and IB2 sources, Rbat (10 units) with Cbat (4 units), Cc |
+| `gm_core` | `spice/gm_core.spice` | vdd vss inp inm sum vbp vbq vqn vcp hi_on lo_off | the drawn core (`layout/gm_core.tcl`): cells P and N, R (8 units of 2.5 kOhm, the two sense units 1.6 % short), eight range switches, the control inverters, class AB copies, no wire loads |
+| `fvfab` | `spice/fvfab.spice` | vdd vss in a f d g vbp vbq vqn vcp | one FVF-AB cell, in halves A and B of unit fingers: follower in isolated p-wells (source `a`, sense), shunt and cascoded class AB source (drains on `f`, force), If and IB2 sources, Rbat (10 units) with Cbat (4 units), Cc |
 | `mirrors` | `spice/mirrors.spice` | vdd vss inp inm d_p g_p d_n g_n vcp sum | class AB copies in unit fingers, N direct and P through PMOS and NMOS flip mirrors |
-| `tia` | `spice/tia.spice` | vdd vss sum vref out ib_tia | LVT NMOS pair, PMOS common source with a 57 uA class A sink, Miller Cc with a nulling resistor, Rf (5 units), Cf |
+| `tia` | `spice/tia.spice` | vdd vss sum vref out ib_tia | LVT NMOS pair, PMOS common source with a 57 uA class A sink, Miller Cc (6 units) with a nulling resistor, Rf (10 units), Cf |
 
 The subcircuits are written by hand. Their junction areas and perimeters are
 computed from the kit's per-finger rule (0.29 um of diffusion beside each
@@ -168,18 +226,19 @@ used.
 
 | Bench | Kind | Figures |
 |---|---|---|
-| `channel` | transient through the bridge model, inp stepped to -200, 0, +200 mV | error_mv |
-| `dc` | DC sweep over +-210 mV, `tcl/post.tcl dc` | gain, offset_mv, thd_dc_pct, pass |
-| `thd` | 1 kHz, 400 mVpp transient, `tcl/post.tcl thd` | thd_pct |
-| `ac` | AC into 5 pF, the response written to `ac.dat` | bw_khz, peaking_db |
+| `channel` | transient through the bridge model, inp stepped to -200, 0, +200 mV, then in range 1 to -50, 0, +50 mV | error_mv, error_r1_mv |
+| `dc` | DC sweep over +-210 mV, then in range 1 over +-52.5 mV in the same mismatch sample, `tcl/post.tcl dc` | gain, offset_mv, thd_dc_pct, pass, and the same with `_r1` |
+| `thd` | 1 kHz transient, 400 mVpp, then 100 mVpp in range 1, `tcl/post.tcl thd` | thd_pct, thd_r1_pct |
+| `ac` | AC into 5 pF in both ranges, the responses written to `ac.dat` and `ac_r1.dat` | bw_khz, peaking_db, bw_r1_khz, peaking_r1_db |
 | `idle` | settled transient at zero input | idd_ua |
-| `startup` | 1 ms supply ramp, `tcl/post.tcl startup` | t90_us, worst of ib_core, ib_tia and M3 of the replica Q (t90_i3_q_us) |
-| `noise` | `.noise` with noiseless bridge arms, `tcl/post.tcl noise` | vn_nv, with the leading devices in the log |
-| `gm_gm` (`signoff/gm_core.toml`) | bias, quiescent, the core and tia, `sum` probed into the transimpedance stage, three short DC sweeps | gm_err_pct against 2/R at -200, 0, +200 mV, gm_us, r_kohm |
-| `gm_core_block` | quiescent and gm_core on the schematic with an ideal 4 uA ib_core, DC sweep, `.op` at -200, 0, +200 mV | gm_us, branch currents, VDS - VDSAT margins of the worse half, copy ratios, idd_ua |
-| `model` | `tcl/model.tcl`: the core's and the transimpedance stage's block runs, the fit (`tcl/fit.tcl`), the channel's DC sweep and the model's sweep in ngspice | dc_error_mv, a, vos_mv, c3, fp_khz, with gm_us and rt_kohm |
-| `thd_amplitude` | as `thd` at the amplitude given by `--at amp=...`, for the record only | thd_pct |
-| `stb_fvf`, `stb_tia`, `stb_q` | `tcl/stb.tcl`: flatten, cut, Tian's double injection at several inputs | pm_p_deg, pm_n_deg; pm_deg; pm_deg with pm_servo_deg and pm_qloop_deg |
+| `startup` | 1 ms supply ramp, `tcl/post.tcl startup` | t90_us, worst of ib_core, ib_tia, M3 of the replica Q (t90_i3_q_us) and the M3 source-gate voltage of P and N (t90_vsg3_p_us, t90_vsg3_n_us) |
+| `noise` | `.noise` with noiseless bridge arms in both ranges, `tcl/post.tcl noise` | vn_nv, vn_r1_nv, with the leading devices of each range in the log |
+| `gm_gm` (`signoff/gm_core.toml`) | bias, quiescent, the core and tia, `sum` probed into the transimpedance stage, short DC sweeps | gm_err_pct against 2/R at -200, 0, +200 mV, gm_err_r1_pct against 2/R of the sense units at -50, 0, +50 mV in range 1 |
+| `gm_core_block` | bias, quiescent and gm_core on the schematic, DC sweeps in both ranges, `.op` at -200, 0, +200 mV and at -50, +50 mV in range 1 | gm_us, gain_equiv and gain_equiv_r1 against an Rf replica, branch currents, VDS - VDSAT margins of every saturated device (worse half) and their least value margin_min_mv, copy ratios and their spread |
+| `bias_block`, `tia_block` | the bias reference on a supply ramp, the transimpedance stage with an ideal input current | output currents, start-up, margins; transimpedance, bandwidth, noise and margins at out = 0.3, 0.8, 1.3 V |
+| `model` | `tcl/model.tcl`: the core's and the transimpedance stage's block runs, the fit (`tcl/fit.tcl`), the channel's DC sweep and the model's sweep in ngspice, all in range 0 | dc_error_mv, a, vos_mv, c3, fp_khz, with gm_us and rt_kohm |
+| `thd_amplitude` | as `thd` at the amplitude given by `--at amp=...` (a quarter of it in range 1), for the record only | thd_pct, thd_r1_pct |
+| `stb_fvf`, `stb_tia`, `stb_q` | `tcl/stb.tcl`: flatten, cut, Tian's double injection at several inputs | pm_p_deg, pm_n_deg and in range 1 pm_p_r1_deg, pm_n_r1_deg; pm_deg; pm_deg with pm_servo_deg and pm_qloop_deg |
 
 Loops are cut on a flat copy of the netlist that sign-off simulates, the
 extracted core included: each FVF-AB loop at its follower's drain, the
@@ -191,7 +250,8 @@ whichever diffusion sits on `d`, and the cut fails unless those fingers add
 up to the follower's width in `spice/fvfab.spice` within 0.5 %. The replica's own loop
 is measured with the servo held at its operating point. The block benches in
 `benches/blocks/` are design-time checks of one block with ideal stand-ins
-for its neighbours. `gm_core_block` reads device currents by instance name,
+for some of its neighbours (the core's bench takes its bias from the bias
+block, so its margins follow the real `ib_core`). `gm_core_block` reads device currents by instance name,
 which extraction renumbers, so it runs on the schematic only.
 
 ## Documents
