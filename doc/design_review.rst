@@ -405,5 +405,7 @@ The plan's own checks on output polarity, gain 2 Rf / R, the loop cut
 points, the beta multiplier's headroom at 1.6 V, the TIA swing to 1.3 V and
 the CI time were not repeated as separate runs. The channel bench covers
 polarity and gain. With the core extracted, a whole ``signoff run
-signoff/puflinear.toml`` takes about 15 minutes on 8 cores, most of it in
-the 40 mismatch samples of ``dc``.
+signoff/puflinear.toml`` takes about 26 minutes on 8 cores (1354 s of rows
+and 173 s of planted faults in the last ``.ci/run``, which took about 30
+minutes in all on a fresh clone), most of it in the 40 mismatch samples of
+``dc``, each of which now sweeps both ranges.
