@@ -314,13 +314,15 @@ proc write_deck {path flat loops points frozen} {
     puts $handle ".control"
     puts $handle "set wr_singlescale"
     puts $handle "set wr_vecnames"
-    set first 1
+    # The deck starts in range 0 (the fixture's default), and is switched
+    # wherever the point list moves to another range.
+    set current 0
     foreach {range pairs} $points {
-        if {!$first} {
+        if {$range != $current} {
             puts $handle "alterparam range1=$range"
             puts $handle "reset"
+            set current $range
         }
-        set first 0
         foreach {label value} $pairs {
             puts $handle "alter vin dc = $value"
             foreach {name xnet ynet} $loops {

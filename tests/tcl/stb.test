@@ -121,6 +121,25 @@ test deck-one-range {a loop measured in range 0 alone has no reset} -setup {
     list [regexp {alterparam|reset} $text] [llength [regexp -all -inline {alter vin dc} $text]]
 } -result {0 5}
 
+test deck-range1-only {a point list of range 1 alone switches before its first point} -setup {
+    set saved [array get env SIGNOFF_HEADER]
+    set env(SIGNOFF_HEADER) header.spice
+} -cleanup {
+    unset env(SIGNOFF_HEADER)
+    array set env $saved
+} -body {
+    set path [file join [temporaryDirectory] stb_range1_only.sp]
+    write_deck $path {{vin src_p mid dc 0}} {p loop_p_x xdut.d_p} {1 {r1_0 0.0}} {}
+    set order {}
+    foreach line [split [files::slurp $path] "\n"] {
+        if {[regexp {^(alter vin dc = \S+|alterparam .*|reset)$} $line]} {
+            lappend order $line
+        }
+    }
+    file delete $path
+    set order
+} -result {{alterparam range1=1} reset {alter vin dc = 0.0}}
+
 # NET NAMES
 test net-port {a port of an expanded cell resolves to the net it joins} -body {
     set expanded [load_cases $schematic]
