@@ -195,7 +195,7 @@ name and runs on the schematic only, with ``ib_core`` from the bias block.
        follower, swapped terminals, copy cascodes on the same gate, renamed
        devices, one finger missing, none found); ``stb_fvf`` on the
        extracted core.
-     - Every tcltest case passes (164 in all). On the extracted core the
+     - Every tcltest case passes (165 in all). On the extracted core the
        cut moves 6 fingers, 120 of 120 um, in each cell at every corner
        and in both ranges, and the margins are those of DR3.
    * - R3
