@@ -13,8 +13,12 @@ rm mid inm 10k noisy=0
 vhi hi_on 0 {range1*vdd}
 vlo lo_off 0 {range1*vdd}
 
+* CHOPPER
+* Parked in its straight state.
+vchop chop 0 0
+
 * REFERENCE AND LOAD
 vrefsrc vref 0 {vref}
-xdut vdd 0 inp inm vref out hi_on lo_off puflinear
+xdut vdd 0 inp inm vref out hi_on lo_off chop puflinear
 cload out 0 5p
 .include spice/puflinear.spice

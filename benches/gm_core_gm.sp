@@ -20,7 +20,7 @@ xbias vdd 0 ib_core ib_tia bias
 xquiescent vdd 0 vref ib_core vbp vbq vqn vcp quiescent
 xgm vdd 0 inp inm sum vbp vbq vqn vcp hi_on lo_off gm_core
 vsum sum sum_tia 0
-xtia vdd 0 sum_tia vref out ib_tia tia
+xtia vdd 0 sum_tia vref out ib_tia 0 tia
 cload out 0 5p
 
 * R REPLICAS

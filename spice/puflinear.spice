@@ -1,10 +1,10 @@
-.subckt puflinear vdd vss inp inm vref out hi_on lo_off
+.subckt puflinear vdd vss inp inm vref out hi_on lo_off chop
 
 * BLOCKS
 xbias vdd vss ib_core ib_tia bias
 xquiescent vdd vss vref ib_core vbp vbq vqn vcp quiescent
 xgm vdd vss inp inm sum vbp vbq vqn vcp hi_on lo_off gm_core
-xtia vdd vss sum vref out ib_tia tia
+xtia vdd vss sum vref out ib_tia chop tia
 
 * WIRE LOADS
 * sum runs from the drawn core to the transimpedance stage, the bias lines

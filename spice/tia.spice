@@ -1,4 +1,4 @@
-.subckt tia vdd vss sum vref out ib_tia
+.subckt tia vdd vss sum vref out ib_tia chop
 
 * Fingered devices use the usual per-finger junction geometry: with finger
 * width Wf, ad = int((nf+1)/2)*Wf*0.29, as = int((nf+2)/2)*Wf*0.29, and

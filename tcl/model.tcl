@@ -24,7 +24,7 @@ xbias vdd 0 ib_core ib_tia bias
 xquiescent vdd 0 vref ib_core vbp vbq vqn vcp quiescent
 xgm vdd 0 inp inm sum vbp vbq vqn vcp 0 0 gm_core
 vsum sum sum_tia 0
-xtia vdd 0 sum_tia vref out ib_tia tia
+xtia vdd 0 sum_tia vref out ib_tia 0 tia
 cload out 0 5p
 .control
 set wr_singlescale
@@ -50,7 +50,7 @@ xquiescent vdd 0 vref ib_core vbp vbq vqn vcp quiescent
 iin 0 sum dc 0 ac 1
 csum sum vref 0.5p
 rsum sum vref 5meg
-xtia vdd 0 sum vref out ib_tia tia
+xtia vdd 0 sum vref out ib_tia 0 tia
 cload out 0 5p
 .control
 set wr_singlescale

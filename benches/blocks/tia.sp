@@ -12,7 +12,8 @@ Iin 0 sum dc 0 ac 1
 Csum sum vref 0.5p
 Rsum sum vref 5meg
 Cload out 0 5p
-Xdut vdd vss sum vref out ib_tia tia
+Xdut vdd vss sum vref out ib_tia chop tia
+Vchop chop 0 0
 
 .control
 set noaskquit
