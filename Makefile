@@ -1,10 +1,14 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/puflinear.toml
 CORNER ?= tt
-BENCHES := channel dc thd ac idle startup noise stb_fvf stb_tia stb_q model
+PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
+BENCHES := channel dc thd ac idle startup noise stb_fvf stb_tia stb_q model \
+	range_change chop offset_chop ctrl_tb ctrl_model ctrl_flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup layout model png main tcltest test crossings datasheet thd-record if-mismatch
+.PHONY: all setup layout model rtl flow png main tcltest test crossings datasheet thd-record if-mismatch
 
 all: main
 
@@ -14,7 +18,6 @@ setup:
 # LAYOUT
 # The drawn transconductor core, from its Magic script.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 
 # Always redrawn (two seconds), so a changed script or a patched copy never
@@ -35,13 +38,25 @@ build/va/puflinear.osdi: va/puflinear.va
 
 model: setup build/va/puflinear.osdi
 
+# LOGIC
+# ctrl compiled for d_cosim, which the benches with the logic acting load.
+# Always rebuilt, so a changed or patched RTL never runs an older image.
+rtl: setup
+	@mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/ctrl_cosim.vvp benches/ctrl_cosim.sv rtl/ctrl.sv
+
+# The stock OpenROAD flow on ctrl, with its timing at the slow and fast
+# Liberty corners. Its layout stays under build/flow.
+flow: setup
+	sh scripts/flow.sh
+
 png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/gm_core.gds doc/gm_core_layout.png
 
 # MAIN JOB
 # The whole channel at one corner, every bench in turn, on the extracted core,
 # then the core's own bench.
-main: setup layout model
+main: setup layout model rtl
 	@for bench in $(BENCHES); do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
@@ -51,7 +66,7 @@ main: setup layout model
 tcltest: setup
 	tclsh tests/run.tcl
 
-test: tcltest layout model
+test: tcltest layout model rtl
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \

@@ -30,6 +30,20 @@ if ! command -v openvaf >/dev/null 2>&1; then
     echo "setup: openvaf is not installed; the Verilog-A model needs it" >&2
     exit 1
 fi
+for tool in iverilog yosys openroad; do
+    if ! command -v $tool >/dev/null 2>&1; then
+        echo "setup: $tool is not installed; the control logic and its flow need it" >&2
+        exit 1
+    fi
+done
+if [ ! -f "${FLOW_HOME:-/opt/orfs/flow}/Makefile" ]; then
+    echo "setup: the OpenROAD flow scripts are not under ${FLOW_HOME:-/opt/orfs/flow}" >&2
+    exit 1
+fi
+if ! ls "$(dirname "$(command -v ngspice)")/../lib/ngspice/ivlng.so" >/dev/null 2>&1; then
+    echo "setup: ngspice has no ivlng.so, which runs the control logic in its benches" >&2
+    exit 1
+fi
 if [ ! -d "${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined" ]; then
     echo "setup: the sky130A kit is not under ${PDK_ROOT:-/opt/pdk}" >&2
     exit 1

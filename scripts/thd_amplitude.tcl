@@ -109,11 +109,15 @@ proc model_deck {parameters amplitude} {
     set fp [format %.10g [expr {1e3 * [dict get $parameters fp_khz]}]]
     return [join [list \
         "Puflinear model distortion" \
-        ".model channel puflinear_va a=[dict get $parameters a] vos=$vos c3=[dict get $parameters c3] fp=$fp" \
+        ".model channel puflinear_va a0=[dict get $parameters a] vos0=$vos c30=[dict get $parameters c3] fp0=$fp" \
+        "vdd vdd 0 1.8" \
+        "vhi hi_on 0 0" \
+        "vlo lo_off 0 0" \
+        "vchop chop 0 0" \
         "vrefsrc vref 0 0.8" \
         "vmid inm 0 0.8" \
         "vin inp inm dc 0 sin(0 $amplitude 1k)" \
-        "n1 inp inm vref out channel" \
+        "n1 vdd 0 inp inm vref out hi_on lo_off chop channel" \
         "cload out 0 5p" \
         ".control" \
         "pre_osdi $osdi" \

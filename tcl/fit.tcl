@@ -223,6 +223,63 @@ proc fit::pole {freqs magnitudes} {
     error "fit: the response never falls 3 dB below its first point"
 }
 
+# CASCADE
+# Magnitude of two stages in series, each sampled at the same frequencies.
+proc fit::cascade {freqs first other_freqs second} {
+    if {[llength $freqs] != [llength $first] || [llength $other_freqs] != [llength $second]} {
+        error "fit: [llength $freqs] and [llength $other_freqs] frequencies against [llength $first] and [llength $second] magnitudes"
+    }
+    if {[llength $freqs] != [llength $other_freqs]} {
+        error "fit: the stages have [llength $freqs] and [llength $other_freqs] frequencies"
+    }
+    if {[llength $freqs] == 0} {
+        error "fit: no frequencies to combine"
+    }
+    set freqs [numbers frequencies $freqs]
+    set other_freqs [numbers frequencies $other_freqs]
+    set first [numbers magnitudes $first]
+    set second [numbers magnitudes $second]
+    set product {}
+    foreach frequency $freqs other $other_freqs one $first two $second {
+        if {abs($frequency - $other) > 1e-6 * abs($frequency)} {
+            error "fit: frequency $frequency Hz in one stage meets $other Hz in the other"
+        }
+        lappend product [expr {$one * $two}]
+    }
+    return $product
+}
+
+# SWEEP POINTS
+# The ordinates of a sweep at given abscissae, each of which must be one of
+# the sweep's own within a millionth of its span.
+proc fit::pick {xs ys points} {
+    if {[llength $xs] != [llength $ys]} {
+        error "fit: [llength $xs] abscissae but [llength $ys] ordinates"
+    }
+    if {[llength $xs] == 0 || [llength $points] == 0} {
+        error "fit: no points to pick"
+    }
+    set xs [numbers abscissae $xs]
+    set ys [numbers ordinates $ys]
+    set points [numbers points $points]
+    set tolerance [expr {1e-6 * max([largest_magnitude $xs], 1e-300)}]
+    set picked {}
+    foreach point $points {
+        set found ""
+        foreach x $xs y $ys {
+            if {abs($x - $point) <= $tolerance} {
+                set found $y
+                break
+            }
+        }
+        if {$found eq ""} {
+            error "fit: $point is not a point of the sweep"
+        }
+        lappend picked $found
+    }
+    return $picked
+}
+
 # WORST DIFFERENCE
 # The first point wins a tie.
 proc fit::worst_difference {xs reference model} {

@@ -209,6 +209,114 @@ proc measure::t90 {times values ramp_end design} {
     return [expr {max(0.0, 1e6 * ($entry - $ramp_end))}]
 }
 
+# WINDOWS OF A TRANSIENT
+# Samples of one window, with the window's ends interpolated in. The window
+# must lie inside the run.
+proc measure::window {times values from to} {
+    if {[llength $times] < 2 || [llength $times] != [llength $values]} {
+        error "measure: a window needs two equal lists"
+    }
+    if {$to <= $from} {
+        error "measure: a window from $from to $to is empty"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "measure: the window $from .. $to leaves the run [lindex $times 0] .. [lindex $times end]"
+    }
+    set ts [list $from]
+    set vs [list [interp $times $values $from]]
+    foreach t $times value $values {
+        if {$t > $from && $t < $to} {
+            lappend ts $t
+            lappend vs $value
+        }
+    }
+    lappend ts $to
+    lappend vs [interp $times $values $to]
+    return [list $ts $vs]
+}
+
+# Time average over a window, by trapezoids.
+proc measure::window_mean {times values from to} {
+    lassign [window $times $values $from $to] ts vs
+    set area 0.0
+    for {set index 1} {$index < [llength $ts]} {incr index} {
+        set previous [expr {$index - 1}]
+        set area [expr {$area + 0.5 * ([lindex $vs $index] + [lindex $vs $previous]) * ([lindex $ts $index] - [lindex $ts $previous])}]
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
+proc measure::peak_to_peak {times values from to} {
+    lassign [window $times $values $from $to] ts vs
+    set low [lindex $vs 0]
+    set high $low
+    foreach value $vs {
+        set low [expr {min($low, $value)}]
+        set high [expr {max($high, $value)}]
+    }
+    return [expr {$high - $low}]
+}
+
+# Every time at which values cross level, rising or falling, in order.
+proc measure::crossings {times values level direction} {
+    if {$direction ni {rise fall}} {
+        error "measure: a crossing is rise or fall"
+    }
+    if {[llength $times] < 2 || [llength $times] != [llength $values]} {
+        error "measure: a crossing needs two equal lists"
+    }
+    set found {}
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set t0 [lindex $times [expr {$index - 1}]]
+        set t1 [lindex $times $index]
+        set v0 [lindex $values [expr {$index - 1}]]
+        set v1 [lindex $values $index]
+        if {($direction eq "rise" && $v0 < $level && $v1 >= $level) || ($direction eq "fall" && $v0 > $level && $v1 <= $level)} {
+            lappend found [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v1 - $v0)}]
+        }
+    }
+    return $found
+}
+
+# First time after from at which values cross level.
+proc measure::crossing {times values level direction {from -inf}} {
+    foreach t [crossings $times $values $level $direction] {
+        if {$t > $from} {
+            return $t
+        }
+    }
+    error "measure: no $direction through $level after $from"
+}
+
+# Microseconds after from at which values last enter, and then stay within,
+# band of final up to the window's end: 0 if already there at from, the
+# window's length if still outside at its end.
+proc measure::settle {times values from to final band} {
+    if {$band <= 0} {
+        error "measure: settling needs a positive band"
+    }
+    lassign [window $times $values $from $to] ts vs
+    if {abs([lindex $vs end] - $final) > $band} {
+        return [expr {1e6 * ($to - $from)}]
+    }
+    set last -1
+    set index 0
+    foreach value $vs {
+        if {abs($value - $final) > $band} {
+            set last $index
+        }
+        incr index
+    }
+    if {$last < 0} {
+        return 0.0
+    }
+    set t0 [lindex $ts $last]; set t1 [lindex $ts [expr {$last + 1}]]
+    set v0 [lindex $vs $last]; set v1 [lindex $vs [expr {$last + 1}]]
+    set edge [expr {$v0 > $final ? $final + $band : $final - $band}]
+    set entry [expr {$v1 == $v0 ? $t1 : $t0 + ($t1 - $t0) * ($edge - $v0) / ($v1 - $v0)}]
+    return [expr {1e6 * ($entry - $from)}]
+}
+
 # COMPLEX ARITHMETIC
 proc measure::cmul {a b} {
     lassign $a ar ai; lassign $b br bi

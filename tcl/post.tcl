@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 proc figure {name value {format %.6g}} {
     puts "$name = [format $format $value]"
@@ -31,7 +32,19 @@ proc dc_figures {file span nominal suffix} {
     figure pass$suffix $pass %d
 }
 
+# The sweeps run with ngspice's compatibility flag cleared, so each must agree
+# with cold operating points at its ends and centre within 10 uV.
+proc cold_check {file} {
+    set values [files::figures [files::slurp $file]]
+    set difference [files::figure $values cold_uv [file tail $file]]
+    if {$difference > 10.0} {
+        error "post dc: the sweep is $difference uV from a cold operating point ([file tail $file])"
+    }
+}
+
 proc post_dc {folder} {
+    cold_check [file join $folder dc_cold.txt]
+    cold_check [file join $folder dc_cold_r1.txt]
     dc_figures [file join $folder dc.dat] 0.2 2.5 ""
     dc_figures [file join $folder dc_r1.dat] 0.05 10.0 _r1
 }
@@ -44,6 +57,81 @@ proc post_thd {folder} {
         set thd [measure::thd_wave [measure::column $table time] [measure::column $table vout] 1e3 1e-3 2]
         figure thd${suffix}_pct $thd %.5f
     }
+}
+
+# RANGE CHANGE
+# range_sel asks for range 1, then for range 0. Each change is timed from the
+# request to the output's last entry into 0.1 % of its new value, taken as
+# out - vref averaged over the window's last 2 us. The logic's edges show the
+# make-before-break order: hi_on leads lo_off up, and lags it down.
+proc post_range_change {folder} {
+    set table [measure::read_table [file join $folder range_change.dat]]
+    set times [measure::column $table time]
+    set signal [measure::column $table signal]
+    set half [expr {[lindex [measure::column $table supply] end] / 2.0}]
+    set end [lindex $times end]
+
+    set up [measure::crossing $times [measure::column $table request] $half rise]
+    set down [measure::crossing $times [measure::column $table request] $half fall $up]
+    set changes {}
+    foreach {name from to} [list up $up $down down $down $end] {
+        set final [measure::window_mean $times $signal [expr {$to - 2e-6}] $to]
+        set settle [measure::settle $times $signal $from $to $final [expr {1e-3 * abs($final)}]]
+        figure signal_${name}_v $final %.6f
+        figure settle_${name}_us $settle %.3f
+        lappend changes $settle
+    }
+    figure range_change_us [measure::worst max $changes] %.3f
+
+    set high [measure::column $table high_on]
+    set low [measure::column $table low_off]
+    set lead [expr {[measure::crossing $times $low $half rise $up] - [measure::crossing $times $high $half rise $up]}]
+    set lag [expr {[measure::crossing $times $high $half fall $down] - [measure::crossing $times $low $half fall $down]}]
+    figure hi_on_lead_us [expr {1e6 * $lead}] %.4f
+    figure hi_on_lag_us [expr {1e6 * $lag}] %.4f
+}
+
+# CHOPPED CHANNEL
+# The bridge steps through -span, 0 and +span. Each level is judged over the
+# four chop periods that end 1 us before the bridge crosses half-way to its
+# next level (or at the run's end), against vref + gain x the bridge's
+# deflection, both averaged over those periods. The ripple is the output's
+# peak-to-peak over the window at zero input.
+proc post_chop {folder file gain span suffix} {
+    set table [measure::read_table [file join $folder $file]]
+    set times [measure::column $table time]
+    set signal [measure::column $table signal]
+    set input [measure::column $table input]
+    set half [expr {[lindex [measure::column $table supply] end] / 2.0}]
+
+    set rises [measure::crossings $times [measure::column $table phase] $half rise]
+    if {[llength $rises] < 6} {
+        error "post chop: the chopper made [llength $rises] rising edges in [file tail $file]"
+    }
+    set period [expr {([lindex $rises end] - [lindex $rises end-4]) / 4.0}]
+    figure chop_khz$suffix [expr {1e-3 / $period}] %.4f
+
+    set ends [list \
+        [expr {[measure::crossing $times $input [expr {-0.5 * $span}] rise] - 1e-6}] \
+        [expr {[measure::crossing $times $input [expr {0.5 * $span}] rise] - 1e-6}] \
+        [lindex $times end]]
+    set errors {}
+    set start [lindex $times 0]
+    foreach end $ends name {low zero high} {
+        set from [expr {$end - 4 * $period}]
+        if {$from < $start} {
+            error "post chop: the $name level is shorter than four chop periods"
+        }
+        set level [measure::window_mean $times $input $from $end]
+        set mean [measure::window_mean $times $signal $from $end]
+        figure out_${name}${suffix}_v $mean %.6f
+        lappend errors [expr {1e3 * abs($mean - $gain * $level)}]
+        if {$name eq "zero"} {
+            figure chop_ripple${suffix}_mv [expr {1e3 * [measure::peak_to_peak $times $signal $from $end]}] %.4f
+        }
+        set start $end
+    }
+    figure error_chop${suffix}_mv [measure::worst max $errors] %.4f
 }
 
 # START-UP
@@ -179,6 +267,9 @@ if {[catch {
         dc { post_dc $folder }
         thd { post_thd $folder }
         startup { post_startup $folder }
+        range_change { post_range_change $folder }
+        chop { post_chop $folder chop.dat 2.5 0.2 "" }
+        chop_r1 { post_chop $folder chop_r1.dat 10.0 0.05 _r1 }
         noise { post_noise $folder }
         default { error "post: unknown kind '$kind'" }
     }

@@ -13,7 +13,19 @@ Csum sum vref 0.5p
 Rsum sum vref 5meg
 Cload out 0 5p
 Xdut vdd vss sum vref out ib_tia chop tia
-Vchop chop 0 0
+
+* CHOPPER DRIVE
+* Low (straight) for every analysis but the chopping transient, which sets
+* chopping and takes the 125 kHz pulse through 1 kOhm with 1 ns edges.
+.param chopping=0
+Vchop chop_src 0 dc 0 pulse(0 {chopping*vdd} 0.5u 1n 1n 4u 8u)
+Rchop chop_src chop 1k
+
+* SOLVER
+* Skip the direct Newton attempt of op. At fs, 85 C it stops with pa held at
+* 0 V and 0.65 mA missing from the supply balance, where gmin stepping finds
+* the true point.
+.option noopiter
 
 .control
 set noaskquit
@@ -111,5 +123,113 @@ end
 let vn_amp_nv = sqrt(inoise_spectrum^2 - rf_sq - onoise_rsum^2)/1n
 echo "vn_nv = $&vn_nv"
 echo "vn_amp_nv = $&vn_amp_nv"
+alter @vref[acmag] = 0
+
+* SWITCH NODES, STRAIGHT AND SWAPPED
+* Closed load switches carry gate current only, so their drop is printed
+* beside what the weakest of them would drop at a pair current (4 uA,
+* from 1/(gds of both halves) at its operating point).
+op
+let vdd_v = v(vdd)
+set vdd_s = "$&vdd_v"
+set drop_max = 0
+set rload_max = 0
+set rin_max = 0
+set states = ( straight swapped )
+foreach index 1 2
+  set state = $states[$index]
+  if $index = 2
+    alter vchop dc = $vdd_s
+    op
+    set closed = ( xlx1 d2 mg xlx2 d1 n1 xix1 sum g2 xix2 vref g1 )
+  else
+    set closed = ( xls1 d1 mg xls2 d2 n1 xis1 sum g1 xis2 vref g2 )
+  end
+  foreach node pa pb d1 d2 mg n1 g1 g2
+    let level = v(xdut.{$node})
+    echo "{$state}_{$node}_v = $&level"
+  end
+  foreach pair xm1 xm2
+    let vds = @m.xdut.{$pair}.msky130_fd_pr__nfet_01v8_lvt[vds]
+    echo "{$state}_vds_{$pair}_v = $&vds"
+  end
+  let level = v(out)
+  echo "{$state}_out_v = $&level"
+  let k = 0
+  while k < 4
+    let j = 3 * k + 1
+    set jj = "$&j"
+    set switch = $closed[$jj]
+    let j = 3 * k + 2
+    set jj = "$&j"
+    set side1 = $closed[$jj]
+    let j = 3 * k + 3
+    set jj = "$&j"
+    set side2 = $closed[$jj]
+    let gds = @m.xdut.{$switch}n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.{$switch}p.msky130_fd_pr__pfet_01v8[gds]
+    let r = 1 / gds
+    if k < 2
+      let drop = abs(v(xdut.{$side1}) - v(xdut.{$side2}))
+      let worst = ($drop_max + drop + abs($drop_max - drop)) / 2
+      set drop_max = "$&worst"
+      let worst = ($rload_max + r + abs($rload_max - r)) / 2
+      set rload_max = "$&worst"
+    else
+      let worst = ($rin_max + r + abs($rin_max - r)) / 2
+      set rin_max = "$&worst"
+    end
+    let k = k + 1
+  end
+end
+alter vchop dc = 0
+let load_drop_max_mv = 1e3 * $drop_max
+let load_sw_4ua_mv = 1e3 * 4u * $rload_max
+let load_sw_kohm = $rload_max / 1k
+let input_sw_kohm = $rin_max / 1k
+echo "load_drop_max_mv = $&load_drop_max_mv"
+echo "load_sw_4ua_mv = $&load_sw_4ua_mv"
+echo "load_sw_kohm = $&load_sw_kohm"
+echo "input_sw_kohm = $&input_sw_kohm"
+
+* TRANSFER, SWAPPED
+alter vchop dc = $vdd_s
+dc iin -20u 20u 20u
+let rt_swapped_kohm = (v(out)[0] - v(out)[2])/40u/1k
+echo "rt_swapped_kohm = $&rt_swapped_kohm"
+alter vchop dc = 0
+
+* CHOPPING TRANSIENT
+* A switch counts as closed while either half is driven: its drive is the
+* larger of the NMOS gate and vdd less the PMOS gate. Dead time runs from one
+* phase's drive falling through vdd/2 to the other's rising through it, and
+* overlap is the largest drive both phases hold at once.
+alterparam chopping=1
+reset
+save chop v(xdut.pa) v(xdut.pa_b) v(xdut.pb) v(xdut.pb_b) out
+tran 0.1n 5u 0 2n
+let drive_a = (v(xdut.pa) + $vdd_s - v(xdut.pa_b) + abs(v(xdut.pa) - $vdd_s + v(xdut.pa_b))) / 2
+let drive_b = (v(xdut.pb) + $vdd_s - v(xdut.pb_b) + abs(v(xdut.pb) - $vdd_s + v(xdut.pb_b))) / 2
+let both = (drive_a + drive_b - abs(drive_a - drive_b)) / 2
+let half = $vdd_s / 2
+set half = "$&half"
+meas tran a_off when drive_a=$half fall=1
+meas tran b_on when drive_b=$half rise=1
+meas tran b_off when drive_b=$half fall=1
+meas tran a_on when drive_a=$half rise=1
+meas tran overlap_v max both from=0.4u to=5u
+let dead_time_rise_ns = (b_on - a_off) / 1n
+let dead_time_fall_ns = (a_on - b_off) / 1n
+let dead_time_min_ns = (dead_time_rise_ns + dead_time_fall_ns - abs(dead_time_rise_ns - dead_time_fall_ns)) / 2
+echo "dead_time_rise_ns = $&dead_time_rise_ns"
+echo "dead_time_fall_ns = $&dead_time_fall_ns"
+echo "dead_time_min_ns = $&dead_time_min_ns"
+let overlap_mv = 1e3 * overlap_v
+echo "overlap_mv = $&overlap_mv"
+
+* OUTPUT STEP AT THE SWAPS
+meas tran out_high max v(out) from=0.4u to=5u
+meas tran out_low min v(out) from=0.4u to=5u
+let out_glitch_mv = 1e3 * (out_high - out_low)
+echo "out_glitch_mv = $&out_glitch_mv"
 .endc
 .end

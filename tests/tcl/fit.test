@@ -203,6 +203,71 @@ test pole-never-falls {a response that stays within 3 dB fails} -body {
     fit::pole {*}[single_pole 2.5 5e9]
 } -returnCodes error -match glob -result {fit: the response never falls 3 dB*}
 
+# CASCADE
+# Two equal poles at 1 MHz fall 3 dB at sqrt(sqrt(2) - 1) MHz.
+test cascade-two-poles {two equal poles give a lower -3 dB frequency} -body {
+    lassign [single_pole 2.5 1e6] freqs first
+    lassign [single_pole 4.0 1e6] other second
+    fit::pole $freqs [fit::cascade $freqs $first $other $second]
+} -match near -result {643.6e3 5e3}
+
+test cascade-one-flat {a flat stage leaves the other's pole and scales the gain} -body {
+    lassign [single_pole 2.5 1.5e6] freqs first
+    set product [fit::cascade $freqs $first $freqs [lrepeat [llength $freqs] 4.0]]
+    list [fit::pole $freqs $product] [lindex $product 0]
+} -match all_near -result {{1.5e6 7.5e3} {10.0 1e-3}}
+
+test cascade-order {the product does not depend on the order of the stages} -body {
+    fit::cascade {1e3 1e4 1e5} {2.0 1.0 0.5} {1e3 1e4 1e5} {3.0 0.25 4.0}
+} -result {6.0 0.25 2.0}
+
+# CASCADE FAILURES
+test cascade-empty {empty lists fail} -body {
+    fit::cascade {} {} {} {}
+} -returnCodes error -match glob -result {fit: no frequencies*}
+
+test cascade-unequal {a stage with a missing magnitude fails} -body {
+    fit::cascade {1e3 1e4 1e5} {2.0 1.0} {1e3 1e4 1e5} {3.0 0.25 4.0}
+} -returnCodes error -match glob -result {fit: 3 and 3 frequencies against 2 and 3 magnitudes}
+
+test cascade-lengths {stages of different lengths fail} -body {
+    fit::cascade {1e3 1e4 1e5} {2.0 1.0 0.5} {1e3 1e4} {3.0 0.25}
+} -returnCodes error -match glob -result {fit: the stages have 3 and 2 frequencies}
+
+test cascade-shifted {stages sampled at other frequencies fail} -body {
+    fit::cascade {1e3 1e4 1e5} {2.0 1.0 0.5} {1e3 2e4 1e5} {3.0 0.25 4.0}
+} -returnCodes error -match glob -result {fit: frequency 10000.0 Hz in one stage meets 20000.0 Hz*}
+
+test cascade-garbled {a nan magnitude fails} -body {
+    fit::cascade {1e3 1e4 1e5} {2.0 nan 0.5} {1e3 1e4 1e5} {3.0 0.25 4.0}
+} -returnCodes error -match glob -result {fit: 'nan' in magnitudes is not a finite number}
+
+# SWEEP POINTS
+test pick-ends-centre {the ends and the centre of a sweep, in any order} -body {
+    fit::pick {-0.05 -0.025 0.0 0.025 0.05} {0.3 0.55 0.8 1.05 1.3} {0.05 -0.05 0.0}
+} -result {1.3 0.3 0.8}
+
+test pick-rounded {a centre written as a rounding residue is found} -body {
+    fit::pick {-0.2 -5.2e-18 0.2} {0.3 0.8 1.3} {0.0}
+} -result {0.8}
+
+# SWEEP POINTS FAILURES
+test pick-missing {a point between the sweep's own fails} -body {
+    fit::pick {-0.05 0.0 0.05} {0.3 0.8 1.3} {0.025}
+} -returnCodes error -match glob -result {fit: 0.025 is not a point of the sweep}
+
+test pick-empty {no points fail} -body {
+    fit::pick {-0.05 0.0 0.05} {0.3 0.8 1.3} {}
+} -returnCodes error -match glob -result {fit: no points*}
+
+test pick-unequal {unequal lists fail} -body {
+    fit::pick {-0.05 0.0 0.05} {0.3 0.8} {0.0}
+} -returnCodes error -match glob -result {fit: 3 abscissae but 2 ordinates}
+
+test pick-garbled {a garbled point fails} -body {
+    fit::pick {-0.05 0.0 0.05} {0.3 0.8 1.3} {0.0 x}
+} -returnCodes error -match glob -result {fit: 'x' in points is not a finite number}
+
 # WORST DIFFERENCE
 test worst-first-positive {the worst point is the first and the model is high} -body {
     values_of [fit::worst_difference {-0.2 0.0 0.2} {0.3 0.8 1.3} {0.305 0.797 1.302}] {worst at}

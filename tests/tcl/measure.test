@@ -218,6 +218,92 @@ test tian-known-loop {Tian double injection on a loop of known gain} -body {
 } -match near -result {0.0 0.05}
 
 # WORST
+# WINDOWS OF A TRANSIENT
+test window-mean-sine {a sine over whole periods averages to its offset} -body {
+    lassign [sampled {x {expr {0.8 + 0.3 * sin(2 * acos(-1.0) * 125e3 * $x)}}} 0 40e-6 4000] ts vs
+    measure::window_mean $ts $vs 8e-6 40e-6
+} -match near -result {0.8 1e-6}
+
+test window-mean-half {half a period of a sine keeps its mean, 2/pi of the peak} -body {
+    lassign [sampled {x {expr {sin(2 * acos(-1.0) * 125e3 * $x)}}} 0 8e-6 8000] ts vs
+    measure::window_mean $ts $vs 0 4e-6
+} -match near -result {0.63662 1e-4}
+
+test window-mean-ramp {a window between samples is interpolated at its ends} -body {
+    measure::window_mean {0 1 2 3} {0 1 2 3} 0.5 2.5
+} -result 1.5
+
+test window-outside {a window past the run fails} -body {
+    measure::window_mean {0 1 2} {0 1 2} 1 3
+} -returnCodes error -match glob -result {*leaves the run*}
+
+test window-empty {an empty window fails} -body {
+    measure::peak_to_peak {0 1 2} {0 1 2} 1 1
+} -returnCodes error -match glob -result {*is empty*}
+
+test window-unequal {unequal lists fail} -body {
+    measure::window_mean {0 1 2} {0 1} 0 1
+} -returnCodes error -match glob -result {*two equal lists*}
+
+test peak-to-peak-sine {twice the amplitude, whatever the offset} -body {
+    lassign [sampled {x {expr {0.9 + 0.002 * sin(2 * acos(-1.0) * 125e3 * $x)}}} 0 16e-6 16000] ts vs
+    measure::peak_to_peak $ts $vs 0 16e-6
+} -match near -result {0.004 1e-7}
+
+test peak-to-peak-window {a step outside the window is left out} -body {
+    measure::peak_to_peak {0 1 2 3 4} {5 1 1.5 1 9} 1 3
+} -result 0.5
+
+test crossing-rise {a rising edge between samples is interpolated} -body {
+    measure::crossing {0 1 2 3} {0 0 1.8 1.8} 0.9 rise
+} -result 1.5
+
+test crossing-fall {the falling edge is told from the rising one} -body {
+    measure::crossing {0 1 2 3 4 5} {0 1.8 1.8 0 0 1.8} 0.9 fall
+} -result 2.5
+
+test crossing-from {only edges after from count} -body {
+    measure::crossing {0 1 2 3 4 5} {0 1.8 0 0 1.8 1.8} 0.9 rise 1
+} -result 3.5
+
+test crossing-none {a level never crossed fails} -body {
+    measure::crossing {0 1 2} {0 0.5 0.8} 0.9 rise
+} -returnCodes error -match glob -result {*no rise through 0.9*}
+
+test crossings-all {every rising edge, in order, and none of the falling ones} -body {
+    measure::crossings {0 1 2 3 4 5 6} {0 1.8 0 1.8 1.8 0 1.8} 0.9 rise
+} -result {0.5 2.5 5.5}
+
+test crossings-none {a level never crossed gives an empty list} -body {
+    measure::crossings {0 1 2} {0 0.5 0.8} 0.9 fall
+} -result {}
+
+test settle-exponential {a first-order step settles to 0.1 % after tau ln 1000} -body {
+    lassign [sampled {x {expr {$x < 1e-6 ? 0.9 : 1.2 - 0.3 * exp(-($x - 1e-6) / 0.5e-6)}}} 0 20e-6 20000] ts vs
+    measure::settle $ts $vs 1e-6 20e-6 1.2 0.0003
+} -match near -result {3.4539 0.002}
+
+test settle-falling {a falling step is found as well} -body {
+    lassign [sampled {x {expr {$x < 1e-6 ? 1.2 : 0.9 + 0.3 * exp(-($x - 1e-6) / 2e-6)}}} 0 30e-6 30000] ts vs
+    measure::settle $ts $vs 1e-6 30e-6 0.9 0.0003
+} -match near -result {13.8155 0.004}
+
+test settle-ringing {the last exit of the band counts, not the first entry} -body {
+    measure::settle {0 1 2 3 4 5} {0 1.0 1.0 1.5 1.0 1.0} 0 5 1.0 0.1
+} -match near -result {3.8e6 1}
+
+test settle-already {a value inside the band from the start reads 0} -body {
+    measure::settle {0 1 2} {1.0 1.05 1.0} 0 2 1.0 0.1
+} -result 0.0
+
+test settle-never {a value still outside at the window's end reads the window length} -body {
+    measure::settle {0 1 2} {0 0 0} 0 2 1.0 0.1
+} -result 2000000.0
+
+test settle-band {a band that is not positive fails} -body {
+    measure::settle {0 1 2} {0 1 1} 0 2 1.0 0
+} -returnCodes error -match glob -result {*positive band*}
+
 test worst-min {the lowest value in either order} -body {
     list [measure::worst min {52.0 47.5 61.0}] [measure::worst min {61.0 47.5 52.0}]
 } -result {47.5 47.5}
