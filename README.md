@@ -32,14 +32,32 @@ reference at every corner.
    │                                     │  R: e_p ─3u─ s_p ─2u─ s_n    │
    │                                     │     ─3u─ e_n, range switches │
    │            inm ──10k──────────────► │ fvfab N ─ a_n/f_n ─┘         │
-   │        hi_on, lo_off ─────────────► │ class AB copies              │
-   │                                     └──────────────┬───────────────┘
-   │ ib_tia                                             │ sum
-   │                                     ┌──────────────▼───────────────┐
-   └────────────────────────────────────►│ tia: two-stage Miller        ├──► out (5 pF)
-                                vref ───►│ Rf 10 x 2.5k, Cf, vref 0.8 V │
-                                         └──────────────────────────────┘
+   │                      hi_on, lo_off ►│ class AB copies              │
+   │                            ▲        └──────────────┬───────────────┘
+   │ ib_tia                     │                       │ sum
+   │                            │        ┌──────────────▼───────────────┐
+   └────────────────────────────┼───────►│ tia: input and load chopper, ├──► out (5 pF)
+                                │  chop ►│ two-stage Miller, Rf 10 x    │
+                                │ vref ─►│ 2.5k, Cf, vref 0.8 V         │
+                                │        └──────────────────────────────┘
+                     ┌──────────┴──────────────────┐
+ clk, rst_n ────────►│ ctrl (logic, its own macro) │
+ range_sel, chop_en ►│ synchronisers, make-before- │
+                     │ break sequencer, clk/32     │
+                     └─────────────────────────────┘
 ```
+
+The transimpedance stage can be chopped: an input chopper swaps which pair
+device sees `sum` and which `vref`, and a load chopper swaps which half of
+the PMOS mirror is the diode and which the output, so the offset and flicker
+noise of the pair and of the mirror become a square wave at f_clk/32
+(125 kHz at 4 MHz) that the next stage filters. Every chopper switch is a
+transmission gate with an nfet_01v8_lvt NMOS, since the mirror nodes sit at
+0.44 V at ss, -40 C. The stage makes its own non-overlapping phases from
+`chop`. The control logic `ctrl` (`rtl/ctrl.sv`) changes range
+make-before-break and divides the clock for the chopper. It is a macro of
+its own from the stock OpenROAD flow, placed beside the channel by the
+integrating chip.
 
 ## Pins
 
@@ -49,13 +67,28 @@ reference at every corner.
 | inp, inm | in | differential input from the bridge, common mode 0.8 V |
 | vref | in | output reference, 0.8 V |
 | out | out | vref + 2.5 (inp - inm) in range 0, vref + 10 (inp - inm) in range 1, into 5 pF |
-| hi_on | in | CMOS level on vdd, high closes the range 1 switches |
-| lo_off | in | CMOS level on vdd, high opens the range 0 switches |
+| hi_on | in | CMOS level on vdd, high closes the range 1 switches (from `ctrl`) |
+| lo_off | in | CMOS level on vdd, high opens the range 0 switches (from `ctrl`) |
+| chop | in | CMOS level on vdd, low parks the chopper straight, a square wave chops (from `ctrl`) |
 
-`hi_on = lo_off = 0` is range 0, the default, and both high is range 1. A
-range change must be make-before-break: `hi_on` rises before `lo_off`, and
-`lo_off` falls before `hi_on`. With `hi_on` high and `lo_off` low both
-switch pairs are closed and the gain lies between the two ranges.
+`hi_on = lo_off = chop = 0` is range 0 with the chopper parked, the
+default, and `hi_on` and `lo_off` both high is range 1. A range change must
+be make-before-break: `hi_on` rises before `lo_off`, and `lo_off` falls
+before `hi_on`. With `hi_on` high and `lo_off` low both switch pairs are
+closed and the gain lies between the two ranges. `ctrl` drives these three
+pins from its own:
+
+| Pin of `ctrl` | Direction | Function |
+|---|---|---|
+| clk | in | 4 MHz nominal (1 to 8 MHz), the chop clock source |
+| rst_n | in | asynchronous assert, synchronous release, every output low in reset |
+| range_sel | in | 0 for range 0, 1 for range 1, synchronised by two flops |
+| chop_en | in | 1 chops the stage, synchronised by two flops |
+| hi_on, lo_off | out | `hi_on` up, two clock periods, `lo_off` up on a change to range 1, and the reverse to range 0; a request during a sequence waits for its end |
+| chop | out | f_clk/32 square wave while chopping, starting and stopping on whole periods, low otherwise |
+
+Every output of `ctrl` comes from a flop. A clock that stops in mid-sequence
+leaves both switch pairs closed, a valid state.
 
 ## Results
 
@@ -184,20 +217,25 @@ KLayout's Python module.
 
 The project needs the `signoff` command (the sign-off tool of this flow,
 installed with the machine and not a package), ngspice, tclsh with tcltest,
-GNU make, Magic and netgen, OpenVAF for the model, KLayout's Python module
-for the picture, gnuplot for the datasheet's plots, and the sky130A kit under
+GNU make, Magic and netgen, OpenVAF for the model, Icarus Verilog built with
+its `libvvp` and ngspice's `ivlng` bridge for the logic in ngspice, Yosys,
+OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME` (default
+`/opt/orfs/flow`) for the logic's flow, KLayout's Python module for the
+picture, gnuplot for the datasheet's plots, and the sky130A kit under
 `$PDK_ROOT` (default `/opt/pdk`). Both commands below install tcl, ngspice
 and make from Debian's packages where they are missing, and stop with a
-message where `signoff`, Magic, netgen, OpenVAF or the kit is missing, since
-Debian 13 has no package of Magic or OpenVAF.
+message where `signoff`, Magic, netgen, OpenVAF, the logic tools or the kit
+is missing, since Debian 13 has no package of Magic, OpenVAF or the flow.
 
 | Command | What it does |
 |---|---|
-| `make main` | The main job: draws the core, then runs every channel bench and the core's own bench at tt (`CORNER=ss` or `ff` for another corner) through `signoff sim`, printing their figures |
+| `make main` | The main job: draws the core, compiles the model and the logic, then runs every channel bench (the logic's and the flow's included) and the core's own bench at tt (`CORNER=ss` or `ff` for another corner) through `signoff sim`, printing their figures |
 | `make test` | The tests: the tcltest cases of the measurement helpers, the layout, then `signoff run` on every configuration in `signoff/`, then the open items. `.ci/run` calls it |
 | `make layout` | Draws `build/layout/gm_core.gds` from `layout/gm_core.tcl` in Magic |
 | `make png` | Renders `doc/gm_core_layout.png` from the GDS |
 | `make model` | Compiles `va/puflinear.va` with OpenVAF into `build/va/puflinear.osdi`, which every simulation of `signoff/puflinear.toml` loads |
+| `make rtl` | Compiles `rtl/ctrl.sv` with Icarus into `build/rtl/ctrl_cosim.vvp`, which the benches with the logic acting load through d_cosim |
+| `make flow` | Runs the stock OpenROAD flow on `ctrl` (`scripts/flow.sh`, `flow/ctrl/`) into `build/flow` and prints its slack, violations, cells, area and supply current |
 | `make datasheet` | Runs the `model` and `ac` benches at tt, ss and ff and remakes the datasheet's plots in `doc/` (installs gnuplot from Debian's packages where it is missing) |
 | `make thd-record` | THD at 1 kHz for 100 to 400 mVpp at tt, transistors and model, recorded in `doc/thd_amplitude.txt` |
 | `make if-mismatch` | The DC bench at ss with mismatch on the If sources and IB2 sinks alone, 40 samples on the schematic, recorded in `doc/if_mismatch.txt` |
@@ -207,13 +245,14 @@ Debian 13 has no package of Magic or OpenVAF.
 
 | Block | File | Ports | Contents |
 |---|---|---|---|
-| `puflinear` | `spice/puflinear.spice` | vdd vss inp inm vref out hi_on lo_off | bias, quiescent, gm_core, tia and the wire loads between them |
+| `puflinear` | `spice/puflinear.spice` | vdd vss inp inm vref out hi_on lo_off chop | bias, quiescent, gm_core, tia and the wire loads between them |
 | `bias` | `spice/bias.spice` | vdd vss ib_core ib_tia | beta multiplier (nfet_01v8, K = 4, 25 kOhm of res_high_po), start-up inverter and injector, cascoded 4 uA outputs |
 | `quiescent` | `spice/quiescent.spice` | vdd vss vref ib_core vbp vbq vqn vcp | replica cell Q on vref, ib_core input, follower and cascode bias, servo with its integrator, IB2 control |
 | `gm_core` | `spice/gm_core.spice` | vdd vss inp inm sum vbp vbq vqn vcp hi_on lo_off | the drawn core (`layout/gm_core.tcl`): cells P and N, R (8 units of 2.5 kOhm, the two sense units 1.6 % short), eight range switches, the control inverters, class AB copies, no wire loads |
 | `fvfab` | `spice/fvfab.spice` | vdd vss in a f d g vbp vbq vqn vcp | one FVF-AB cell, in halves A and B of unit fingers: follower in isolated p-wells (source `a`, sense), shunt and cascoded class AB source (drains on `f`, force), If and IB2 sources, Rbat (10 units) with Cbat (4 units), Cc |
 | `mirrors` | `spice/mirrors.spice` | vdd vss inp inm d_p g_p d_n g_n vcp sum | class AB copies in unit fingers, N direct and P through PMOS and NMOS flip mirrors |
-| `tia` | `spice/tia.spice` | vdd vss sum vref out ib_tia | LVT NMOS pair, PMOS common source with a 57 uA class A sink, Miller Cc (6 units) with a nulling resistor, Rf (10 units), Cf |
+| `tia` | `spice/tia.spice` | vdd vss sum vref out ib_tia chop | LVT NMOS pair with an input chopper, PMOS mirror with a load chopper (transmission gates with LVT NMOS), non-overlapping phase generator, PMOS common source with a 57 uA class A sink, Miller Cc (6 units) with a nulling resistor, Rf (10 units), Cf |
+| `ctrl` | `rtl/ctrl.sv` | clk rst_n range_sel chop_en hi_on lo_off chop | SystemVerilog: reset and input synchronisers, make-before-break range sequencer, chop divider (f_clk/32) |
 
 The subcircuits are written by hand. Their junction areas and perimeters are
 computed from the kit's per-finger rule (0.29 um of diffusion beside each
@@ -227,7 +266,7 @@ used.
 | Bench | Kind | Figures |
 |---|---|---|
 | `channel` | transient through the bridge model, inp stepped to -200, 0, +200 mV, then in range 1 to -50, 0, +50 mV | error_mv, error_r1_mv |
-| `dc` | DC sweep over +-210 mV, then in range 1 over +-52.5 mV in the same mismatch sample, `tcl/post.tcl dc` | gain, offset_mv, thd_dc_pct, pass, and the same with `_r1` |
+| `dc` | DC sweep over +-210 mV, then in range 1 over +-55 mV in the same mismatch sample, each with the compatibility flag cleared and checked against cold operating points at its ends and centre (within 10 uV), `tcl/post.tcl dc` | gain, offset_mv, thd_dc_pct, pass, and the same with `_r1`; cold_uv, cold_r1_uv |
 | `thd` | 1 kHz transient, 400 mVpp, then 100 mVpp in range 1, `tcl/post.tcl thd` | thd_pct, thd_r1_pct |
 | `ac` | AC into 5 pF in both ranges, the responses written to `ac.dat` and `ac_r1.dat` | bw_khz, peaking_db, bw_r1_khz, peaking_r1_db |
 | `idle` | settled transient at zero input | idd_ua |
@@ -236,7 +275,13 @@ used.
 | `gm_gm` (`signoff/gm_core.toml`) | bias, quiescent, the core and tia, `sum` probed into the transimpedance stage, short DC sweeps | gm_err_pct against 2/R at -200, 0, +200 mV, gm_err_r1_pct against 2/R of the sense units at -50, 0, +50 mV in range 1 |
 | `gm_core_block` | bias, quiescent and gm_core on the schematic, DC sweeps in both ranges, `.op` at -200, 0, +200 mV and at -50, +50 mV in range 1 | gm_us, gain_equiv and gain_equiv_r1 against an Rf replica, branch currents, VDS - VDSAT margins of every saturated device (worse half) and their least value margin_min_mv, copy ratios and their spread |
 | `bias_block`, `tia_block` | the bias reference on a supply ramp, the transimpedance stage with an ideal input current | output currents, start-up, margins; transimpedance, bandwidth, noise and margins at out = 0.3, 0.8, 1.3 V |
-| `model` | `tcl/model.tcl`: the core's and the transimpedance stage's block runs, the fit (`tcl/fit.tcl`), the channel's DC sweep and the model's sweep in ngspice, all in range 0 | dc_error_mv, a, vos_mv, c3, fp_khz, with gm_us and rt_kohm |
+| `model` | `tcl/model.tcl`: the core's and the transimpedance stage's block runs in both ranges, the fit (`tcl/fit.tcl`), the channel's DC sweeps and the model's sweeps in ngspice | dc_error_mv, a, vos_mv, c3, fp_khz, and in range 1 dc_error_r1_mv, a_r1, vos_r1_mv, c3_r1, fp_r1_khz, with gm_us and rt_kohm |
+| `range_change` | `ctrl` through d_cosim from a 4 MHz clock asks for range 1, then range 0, bridge at 40 mV, `tcl/post.tcl range_change` | range_change_us (worst of settle_up_us and settle_down_us, from the request to within 0.1 % of the new out - vref), hi_on_lead_us, hi_on_lag_us |
+| `chop`, `chop_r1` | `ctrl` chopping from reset, bridge at -200, 0, +200 mV (range 0) or -50, 0, +50 mV (range 1), `tcl/post.tcl chop` | chop_khz, error_chop_mv (output error averaged over four whole chop periods), chop_ripple_mv, and the same with `_r1` |
+| `offset_chop` | the transimpedance stage on the channel's bias with the core stood in for at `sum`, chopper parked, then running at 125 kHz | offset_parked_mv, offset_chop_mv |
+| `ctrl_tb` | `tests/rtl/run.sh`: Icarus testbench against a cycle model of `ctrl`, and the reset test, compiled from source each run | failures, unknowns |
+| `ctrl_model` | `ctrl` through d_cosim switching the Verilog-A model's range at 40 mV | failures |
+| `ctrl_flow` | `scripts/flow.sh`: the stock flow, then each Liberty corner timed alone, `tcl/flow_report.tcl` | setup_slack_ns, hold_slack_ns, route_violations, cells, area_um2, idd_ua |
 | `thd_amplitude` | as `thd` at the amplitude given by `--at amp=...` (a quarter of it in range 1), for the record only | thd_pct, thd_r1_pct |
 | `stb_fvf`, `stb_tia`, `stb_q` | `tcl/stb.tcl`: flatten, cut, Tian's double injection at several inputs | pm_p_deg, pm_n_deg and in range 1 pm_p_r1_deg, pm_n_r1_deg; pm_deg; pm_deg with pm_servo_deg and pm_qloop_deg |
 
