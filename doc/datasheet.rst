@@ -78,12 +78,24 @@ Pins
      - input
      - 0 or ``vdd``
      - range control, CMOS level: high opens the range 0 switches
+   * - ``chop``
+     - input
+     - 0 or ``vdd``
+     - chopper control, CMOS level: low parks the transimpedance stage's
+       chopper in its straight state, a square wave chops it
 
-Both control inputs low is range 0 and both high is range 1. A range change
+Both range inputs low is range 0 and both high is range 1. A range change
 is make-before-break: ``hi_on`` rises before ``lo_off``, and ``lo_off``
 falls before ``hi_on``. With ``hi_on`` high and ``lo_off`` low both switch
-pairs are closed and the gain lies between the two ranges. The range-change
-sequence has no logic of its own yet, and its settling is not characterised.
+pairs are closed and the gain lies between the two ranges. The control
+logic ``ctrl`` (``rtl/ctrl.sv``, a macro of its own from the stock OpenROAD
+flow) drives all three pins from ``clk``, ``rst_n``, ``range_sel`` and
+``chop_en``: it holds two clock periods between ``hi_on`` and ``lo_off``
+and chops at f_clk/32. With ``ctrl`` acting from a 4 MHz clock, the output
+settles within 0.1 % of its new value 6.1, 8.3 and 7.3 us after
+``range_sel`` changes at tt, ss and ff (bridge at 40 mV, extracted core).
+This datasheet characterises the default mode, chopper parked; the chopped
+channel's rows are in the README.
 
 Operating conditions
 --------------------
@@ -158,7 +170,7 @@ Verilog-A model with parameters from that corner's block runs.
    * - Offset sigma, 40 mismatch samples at ss
      - at most 4
      -
-     - 1.35
+     - 1.36
      -
      - mV
      - extracted
@@ -171,9 +183,9 @@ Verilog-A model with parameters from that corner's block runs.
      - extracted
    * - -3 dB bandwidth into 5 pF
      - at least 200
-     - 1161
-     - 1871
-     - 3228
+     - 1192
+     - 1902
+     - 3241
      - kHz
      - extracted
    * - Supply current, 1.8 V, 27 C
@@ -185,23 +197,23 @@ Verilog-A model with parameters from that corner's block runs.
      - extracted
    * - Phase margin, FVF-AB cell on ``inp``, at -200, 0, +200 mV
      - at least 45
-     - 54.8
+     - 54.9
      - 57.2
-     - 57.6
+     - 57.8
      - deg
      - extracted
    * - Phase margin, FVF-AB cell on ``inm``, at -200, 0, +200 mV
      - at least 45
      - 53.8
      - 56.9
-     - 58.2
+     - 58.3
      - deg
      - extracted
    * - Phase margin, transimpedance loop over the output range
      - at least 45
-     - 76.7
-     - 78.6
-     - 78.6
+     - 75.8
+     - 77.7
+     - 77.7
      - deg
      - extracted
    * - Phase margin, quiescent servo and replica loop
@@ -298,7 +310,7 @@ project's own, not of the specification. The model covers range 0 only.
    * - Offset sigma, 40 mismatch samples at ss
      - at most 4
      -
-     - 0.69
+     - 0.68
      -
      - mV
      - extracted
@@ -311,23 +323,23 @@ project's own, not of the specification. The model covers range 0 only.
      - extracted
    * - -3 dB bandwidth into 5 pF
      - at least 200
-     - 776
-     - 1281
-     - 2388
+     - 789
+     - 1301
+     - 2415
      - kHz
      - extracted
    * - Phase margin, FVF-AB cell on ``inp``, at -50, 0, +50 mV
      - at least 45
-     - 65.0
-     - 71.5
+     - 64.9
+     - 71.4
      - 78.0
      - deg
      - extracted
    * - Phase margin, FVF-AB cell on ``inm``, at -50, 0, +50 mV
      - at least 45
-     - 60.2
-     - 66.8
-     - 71.6
+     - 60.0
+     - 66.6
+     - 71.4
      - deg
      - extracted
    * - Input noise at 10 kHz, noiseless source (stretch)
@@ -389,50 +401,83 @@ Behavioural model
 -----------------
 
 ``va/puflinear.va`` is a Verilog-A model of the channel for OpenVAF, with
-ports ``inp inm vref out``:
+the channel's own ports ``vdd vss inp inm vref out hi_on lo_off chop``, so
+that it can stand in for the subcircuit in a netlist:
 
 - ``u = V(inp, inm) + vos``
 - ``y = a (u - c3 u^3)``
 - ``out = vref + y`` through one pole at ``fp``, behind ``rout``
   (10 Ohm), so that it drives the 5 pF load.
 
-The inputs and ``vref`` draw no current, and the output current returns to
-ground. The single pole lies under the channel's -3 dB frequency: 1575,
-1101 and 2211 kHz against 1871, 1161 and 3228 kHz at tt, ss and ff, so the
-model's bandwidth is 16 %, 5 % and 32 % low. Above about 5 MHz the
-transistors fall faster, so the model shows some 30 dB more gain at
-100 MHz. The model has no supply pin, no supply current, no noise, no even
-order distortion and no limit on the output swing. Its parameters are fitted
-by the ``model`` bench (``tcl/model.tcl``) from two block runs at the same
-corner. The core's run holds ``sum`` at the transimpedance stage's input and
-gives Gm, its cubic compression and the input offset. The stage's run, on
-the channel's own bias with 0.5 pF and 5 MOhm at ``sum`` standing in for the
-core, gives Rt, its offset, its own compression and the closed-loop pole.
-Then ``a`` = Gm x Rt.
+Each range has its own ``a``, ``vos``, ``c3`` and ``fp`` (``a0`` ... ``fp0``
+and ``a1`` ... ``fp1``). Range 1's set is in force while ``hi_on`` is above
+half the supply, with a smooth change over about 50 mV. ``lo_off`` is not
+read, because the range-1 pair is closed whenever ``hi_on`` is high; in the
+two clock periods of a make-before-break change, when both pairs are
+closed, the transistors' gain lies between the two ranges while the model
+already gives range 1. ``chop`` is ignored and the model gives the chopped
+channel's mean. No pin draws current, and the output current returns to
+ground.
+
+The parameters are fitted by the ``model`` bench (``tcl/model.tcl``) from
+block runs at the same corner, in each range. The core's run holds ``sum``
+at the transimpedance stage's input and gives Gm, its cubic compression and
+the input offset. The stage's run, on the channel's own bias with 0.5 pF
+and 5 MOhm at ``sum`` standing in for the core, gives Rt, its offset and
+its own compression. Then ``a`` = Gm x Rt. The pole ``fp`` is the -3 dB
+point of the core's AC transconductance (taken against the bridge
+deflection) times the stage's AC response, so it carries the core's own
+roll-off, which comes earlier in range 1. It sits 8 %, 7 % and 3 % above
+the channel's -3 dB frequency at tt, ss and ff in range 0 (2057, 1276 and
+3330 kHz against 1902, 1192 and 3241 kHz) and 9 %, 5 % and 4 % above it in
+range 1 (1412, 830 and 2521 kHz against 1301, 789 and 2415 kHz). Above a
+few MHz the transistors fall faster than one pole. The model has no supply
+current, no noise, no even-order distortion and no limit on the output
+swing.
 
 .. list-table:: Model parameters, from the sign-off run
    :header-rows: 1
 
    * - Corner
-     - ``a`` (V/V)
-     - ``vos`` (mV)
-     - ``c3`` (1/V^2)
-     - ``fp`` (kHz)
+     - ``a0`` (V/V)
+     - ``vos0`` (mV)
+     - ``c30`` (1/V^2)
+     - ``fp0`` (kHz)
+     - ``a1`` (V/V)
+     - ``vos1`` (mV)
+     - ``c31`` (1/V^2)
+     - ``fp1`` (kHz)
    * - tt
      - 2.5056
      - 0.053
      - -0.0049
-     - 1574.8
+     - 2057.1
+     - 10.0031
+     - 0.015
+     - -0.0896
+     - 1412.4
    * - ss
      - 2.4948
      - 0.178
      - 0.0041
-     - 1101.0
+     - 1276.0
+     - 9.9282
+     - 0.051
+     - -0.2513
+     - 829.6
    * - ff
      - 2.5074
      - -0.152
      - -0.0047
-     - 2210.9
+     - 3329.7
+     - 10.0004
+     - -0.037
+     - -0.0644
+     - 2520.7
+
+Its DC curve lies within 0.15, 0.26 and 0.13 mV of the transistors' at tt,
+ss and ff in range 0 (``model_dc``) and within 0.12, 0.20 and 0.11 mV in
+range 1 (``model_dc_r1``).
 
 To simulate the model in ngspice, compile it once and load it before the
 circuit is read:
@@ -442,8 +487,9 @@ circuit is read:
     openvaf va/puflinear.va -o puflinear.osdi
 
     * in the deck
-    .model channel puflinear_va a=2.5056 vos=0.053m c3=-0.0049 fp=1.5748meg
-    n1 inp inm vref out channel
+    .model channel puflinear_va a0=2.5056 vos0=0.053m c30=-0.0049 fp0=2.0571meg
+    + a1=10.0031 vos1=0.015m c31=-0.0896 fp1=1.4124meg
+    n1 vdd vss inp inm vref out hi_on lo_off chop channel
     .control
     pre_osdi puflinear.osdi
     ...
@@ -465,7 +511,7 @@ Open figures
 - The M1 copy-to-M1 current ratio moves 1.2 % over +-200 mV at ss in the
   core's block bench (schematic, bias from the bias block), against an aim
   of 0.5 %. Gain, THD and the output error hold on the extracted core.
-- The model covers range 0 only, and its distortion is odd-order only and
-  understates the channel's THD, as the THD plot shows.
-- The chopped transimpedance stage and the range-control logic are not
-  built yet.
+- The model's distortion is odd-order only and understates the channel's
+  THD, as the THD plot shows.
+- The chopped mode is not characterised here (spectrum, band noise and
+  figures with the chopper running). Its rows are in the README.

@@ -353,8 +353,17 @@ name and runs on the schematic only, with ``ib_core`` from the bias block.
        end, drop at most 20 mV at 4 uA (plan).
      - The TIA block bench printing the switch-node voltages; every locked
        row with the chopper parked.
-     - Not built yet: the chopper comes with its control logic (listed as
-       ``chopper``).
+     - Built as planned, with the load chopper moving the mirror's diode
+       connection and output between the pair's drains, so its switches
+       carry gate current only. ``tia_block`` in one-off runs outside CI
+       (schematic stage, ideal 4 uA bias): the mirror nodes sit at 0.458
+       and 0.508 V at ss and 0.431 and 0.476 V at sf, -40 C in both chopper
+       states, the pair keeps 0.120 V of VDS at sf, -40 C as before, 4 uA
+       across the worst closed load switch is 0.9 to 2.8 mV (9.9 mV at fs,
+       85 C), and the dead time between phases is at least 1.6 ns at tt, ss
+       and ff. Every locked row holds with the chopper parked on the
+       extracted core (transimpedance margin 77.7, 76.8 and 75.8 degrees),
+       and the chopped rows hold with ``ctrl`` acting.
    * - V2
      - With ideal Kelvin switches range 1 gave 9.867, 9.778 and 9.876 V/V
        at tt, ss and ff, from about 55 Ohm of tap impedance in each cell,
@@ -404,8 +413,8 @@ name and runs on the schematic only, with ``ib_core`` from the bias block.
 The plan's own checks on output polarity, gain 2 Rf / R, the loop cut
 points, the beta multiplier's headroom at 1.6 V, the TIA swing to 1.3 V and
 the CI time were not repeated as separate runs. The channel bench covers
-polarity and gain. With the core extracted, a whole ``signoff run
-signoff/puflinear.toml`` takes about 26 minutes on 8 cores (1354 s of rows
-and 173 s of planted faults in the last ``.ci/run``, which took about 30
-minutes in all on a fresh clone), most of it in the 40 mismatch samples of
-``dc``, each of which now sweeps both ranges.
+polarity and gain. With the core extracted, the logic acting in the mode
+benches and the DC sweeps run with ngspice's compatibility flag cleared, a
+whole ``.ci/run`` took 1107 s on 8 cores on a fresh clone (784 s of rows
+and 206 s of planted faults in ``signoff run signoff/puflinear.toml``). The
+longest runs are now the chopped benches, about 5 minutes a corner.

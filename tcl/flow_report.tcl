@@ -1,17 +1,7 @@
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 namespace eval flowreport {}
-
-# FILES
-proc flowreport::slurp {path} {
-    if {![file exists $path]} {
-        error "flow_report: no report $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # A plain decimal number, or an error that names where it was read.
 proc flowreport::number {text where} {
@@ -161,7 +151,7 @@ proc flowreport::worst {slacks} {
 proc flowreport::main {work fast slows} {
     set reports {}
     foreach corner [list $fast {*}$slows] {
-        dict set reports $corner [slurp [file join $work corner_$corner.rpt]]
+        dict set reports $corner [files::slurp [file join $work corner_$corner.rpt]]
     }
 
     set setup {}
@@ -181,7 +171,7 @@ proc flowreport::main {work fast slows} {
     set current [expr {1e6 * [power $fast_text] / [supply $fast_text]}]
     puts "supply current at $fast, [supply $fast_text] V, 4 MHz clock, chopping"
 
-    set route [slurp [file join $work logs sky130hd ctrl base 5_2_route.log]]
+    set route [files::slurp [file join $work logs sky130hd ctrl base 5_2_route.log]]
 
     puts [format "setup_slack_ns = %.4f" [lindex [worst $setup] 1]]
     puts [format "hold_slack_ns = %.4f" [lindex [worst $hold] 1]]

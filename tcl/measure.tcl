@@ -189,7 +189,17 @@ proc measure::t90 {times values ramp_end design} {
     if {$final < 0.5 * $design} {
         return $length
     }
-    set band [expr {0.1 * abs($final)}]
+    set entry [last_entry $times $values $final [expr {0.1 * abs($final)}]]
+    if {$entry eq ""} {
+        return 0.0
+    }
+    return [expr {max(0.0, 1e6 * ($entry - $ramp_end))}]
+}
+
+# Time at which values last enter the band about final and stay there to the
+# end, interpolated between the last sample outside and the next; empty if
+# every sample is inside. The last sample must be inside.
+proc measure::last_entry {times values final band} {
     set last -1
     set index 0
     foreach value $values {
@@ -199,14 +209,12 @@ proc measure::t90 {times values ramp_end design} {
         incr index
     }
     if {$last < 0} {
-        return 0.0
+        return ""
     }
-    # entry point between sample last (outside) and last + 1 (inside)
     set t0 [lindex $times $last]; set t1 [lindex $times [expr {$last + 1}]]
     set v0 [lindex $values $last]; set v1 [lindex $values [expr {$last + 1}]]
     set edge [expr {$v0 > $final ? $final + $band : $final - $band}]
-    set entry [expr {$v1 == $v0 ? $t1 : $t0 + ($t1 - $t0) * ($edge - $v0) / ($v1 - $v0)}]
-    return [expr {max(0.0, 1e6 * ($entry - $ramp_end))}]
+    return [expr {$v1 == $v0 ? $t1 : $t0 + ($t1 - $t0) * ($edge - $v0) / ($v1 - $v0)}]
 }
 
 # WINDOWS OF A TRANSIENT
@@ -299,21 +307,10 @@ proc measure::settle {times values from to final band} {
     if {abs([lindex $vs end] - $final) > $band} {
         return [expr {1e6 * ($to - $from)}]
     }
-    set last -1
-    set index 0
-    foreach value $vs {
-        if {abs($value - $final) > $band} {
-            set last $index
-        }
-        incr index
-    }
-    if {$last < 0} {
+    set entry [last_entry $ts $vs $final $band]
+    if {$entry eq ""} {
         return 0.0
     }
-    set t0 [lindex $ts $last]; set t1 [lindex $ts [expr {$last + 1}]]
-    set v0 [lindex $vs $last]; set v1 [lindex $vs [expr {$last + 1}]]
-    set edge [expr {$v0 > $final ? $final + $band : $final - $band}]
-    set entry [expr {$v1 == $v0 ? $t1 : $t0 + ($t1 - $t0) * ($edge - $v0) / ($v1 - $v0)}]
     return [expr {1e6 * ($entry - $from)}]
 }
 

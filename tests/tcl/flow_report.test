@@ -11,9 +11,9 @@ customMatch near {apply {{expected actual} {
     expr {abs($actual - $value) <= $tolerance}
 }}}
 
-set fast [flowreport::slurp [file join $cases flow_corner_fast.rpt]]
-set slow [flowreport::slurp [file join $cases flow_corner_slow.rpt]]
-set route [flowreport::slurp [file join $cases flow_route.log]]
+set fast [files::slurp [file join $cases flow_corner_fast.rpt]]
+set slow [files::slurp [file join $cases flow_corner_slow.rpt]]
+set route [files::slurp [file join $cases flow_route.log]]
 
 # A work folder laid out as scripts/flow.sh leaves it.
 proc work_folder {name corners} {
@@ -139,7 +139,7 @@ test main-current {supply current is power over the fast supply} -body {
 test main-missing {a missing corner report fails the run} -body {
     set work [work_folder main_missing {ff flow_corner_fast.rpt}]
     exec tclsh [file join $root tcl flow_report.tcl] $work ff ss
-} -returnCodes error -match glob -result {*no report*}
+} -returnCodes error -match glob -result {*no file*corner_ss.rpt*}
 
 foreach name {main_figures main_current main_missing} {
     file delete -force [file join [temporaryDirectory] $name]

@@ -99,9 +99,10 @@ layout (capacitance only, from `build/layout/gm_core.gds`) in every row, the
 (transistors with junction areas and estimated wire loads). The model row
 compares the Verilog-A model, with parameters from that corner's block runs,
 with the same transistors. Corners: tt (1.8 V, 27 C), ss (1.6 V, -40 C, res
-and cap high), ff (1.98 V, 85 C, res and cap low). Each bench runs range 0
-(`hi_on` and `lo_off` on `vss`) and range 1 (both on `vdd`) in the same run
-and mismatch sample. Sign-off's own table (`spec/table.md`) labels every row
+and cap high), ff (1.98 V, 85 C, res and cap low). Each bench with the
+control pins tied to rails runs range 0 (`hi_on` and `lo_off` on `vss`) and
+range 1 (both on `vdd`) in the same run and mismatch sample, with `chop` on
+`vss`. Sign-off's own table (`spec/table.md`) labels every row
 "met on the schematic"; that label is wrong for the core, which the run's
 netlists take from the extraction, and is listed as a fault of the tool. The
 source column here is the one to read. The datasheet,
@@ -114,13 +115,13 @@ typical and max with pins, operating conditions, plots and the model.
 | Channel error against 0.8 V + 2.5 x input (`function_tt`, `function`) | at most 25 mV | 1.24 | 1.32 | 2.08 | extracted core |
 | Gain, best fit over +-200 mV | 2.425 to 2.575 V/V | 2.506 | 2.495 | 2.508 | extracted core |
 | THD, 400 mVpp at 1 kHz, transient | at most 0.5 % (0.2 % stretch) | 0.021 | 0.034 | 0.019 | extracted core |
-| Phase margin, FVF-AB cell on inp | at least 45 deg | 57.2 | 57.6 | 54.8 | extracted core |
-| Phase margin, FVF-AB cell on inm | at least 45 deg | 56.9 | 58.2 | 53.8 | extracted core |
-| Phase margin, transimpedance loop over the output range | at least 45 deg | 78.6 | 78.2 | 76.7 | extracted core |
+| Phase margin, FVF-AB cell on inp | at least 45 deg | 57.2 | 57.8 | 54.9 | extracted core |
+| Phase margin, FVF-AB cell on inm | at least 45 deg | 56.9 | 58.3 | 53.8 | extracted core |
+| Phase margin, transimpedance loop over the output range, chopper parked | at least 45 deg | 77.7 | 76.8 | 75.8 | extracted core |
 | Phase margin, quiescent-current servo and replica loop | at least 45 deg | 68.0 | 68.9 | 66.8 | extracted core |
-| Offset sigma, 40 mismatch samples | at most 4 mV | | 1.35 | | extracted core |
+| Offset sigma, 40 mismatch samples | at most 4 mV | | 1.36 | | extracted core |
 | Samples meeting gain and THD, of 40 | at least 0.95 | | 1.00 | | extracted core |
-| -3 dB bandwidth into 5 pF | at least 200 kHz | 1871 | 1161 | 3228 | extracted core |
+| -3 dB bandwidth into 5 pF | at least 200 kHz | 1902 | 1192 | 3241 | extracted core |
 | Supply current | at most 170 uA | 135.9 | | | extracted core |
 | Start-up, t90 after a 1 ms ramp | at most 100 us | 0 | 8.1 | 0 | extracted core |
 | Noise at 10 kHz, input-referred (stretch) | at most 50 nV/rtHz | 86.4 | | | extracted core, missed |
@@ -130,12 +131,25 @@ typical and max with pins, operating conditions, plots and the model.
 | Channel error against 0.8 V + 10 x input, -50, 0, +50 mV (`function_r1`) | at most 25 mV | 0.32 | 3.58 | 0.59 | extracted core |
 | Gain, best fit over +-50 mV (`gain_r1`) | 9.7 to 10.3 V/V | 10.005 | 9.932 | 10.002 | extracted core |
 | THD, 100 mVpp at 1 kHz, transient (`thd_r1`) | at most 0.5 % | 0.015 | 0.027 | 0.016 | extracted core |
-| Phase margin, FVF-AB cell on inp, -50, 0, +50 mV (`pm_fvf_p_r1`) | at least 45 deg | 71.5 | 78.0 | 65.0 | extracted core |
-| Phase margin, FVF-AB cell on inm (`pm_fvf_n_r1`) | at least 45 deg | 66.8 | 71.6 | 60.2 | extracted core |
-| -3 dB bandwidth into 5 pF (`bandwidth_r1`) | at least 200 kHz | 1281 | 776 | 2388 | extracted core |
-| Offset sigma, the same 40 samples (`offset_r1`) | at most 4 mV | | 0.69 | | extracted core |
+| Phase margin, FVF-AB cell on inp, -50, 0, +50 mV (`pm_fvf_p_r1`) | at least 45 deg | 71.4 | 78.0 | 64.9 | extracted core |
+| Phase margin, FVF-AB cell on inm (`pm_fvf_n_r1`) | at least 45 deg | 66.6 | 71.4 | 60.0 | extracted core |
+| -3 dB bandwidth into 5 pF (`bandwidth_r1`) | at least 200 kHz | 1301 | 789 | 2415 | extracted core |
+| Offset sigma, the same 40 samples (`offset_r1`) | at most 4 mV | | 0.68 | | extracted core |
 | Samples meeting gain and THD, of 40 (`yield_r1`) | at least 0.95 | | 1.00 | | extracted core |
 | Noise at 10 kHz, input-referred (`noise_r1`, stretch) | at most 35 nV/rtHz | 41.6 | | | extracted core, missed |
+| DC agreement of the Verilog-A model in range 1, worst over +-50 mV (`model_dc_r1`) | at most 10 mV | 0.12 | 0.20 | 0.11 | model against extracted core |
+| **Range changes and chopping with `ctrl` acting, the project's own rows** | | | | | |
+| Output within 0.1 % of its new value (out - vref) after `range_sel` asks for a change, worst direction, bridge at 40 mV (`range_change`) | at most 20 us | 6.06 | 8.27 | 7.25 | extracted core, RTL in Icarus |
+| Error against 0.8 V + 2.5 x input, chopper running, averaged over four chop periods (`function_chop`) | at most 25 mV | 1.22 | 1.41 | 2.00 | extracted core, RTL in Icarus |
+| Error against 0.8 V + 10 x input, chopper running, range 1 (`function_chop_r1`) | at most 25 mV | 0.34 | 3.72 | 0.49 | extracted core, RTL in Icarus |
+| Chop frequency while those rows are measured (`chop_rate`) | 123.75 to 126.25 kHz | 125.0 | 125.0 | 125.0 | extracted core, RTL in Icarus |
+| Ripple at out, peak-to-peak at zero input, range 0 and range 1 (`chop_ripple`, `chop_ripple_r1`, reported) | | 3.35, 3.38 | 2.08, 2.17 | 5.18, 5.20 | extracted core, RTL in Icarus |
+| Offset sigma of the transimpedance stage at out, 40 samples, chopper running and parked (`offset_chop`, 0.1 mV, and `offset_parked`, reported) | | | 0.023, 0.865 | | schematic stage |
+| **Control logic `ctrl`, the project's own rows, one run** | | | | | |
+| Testbench failures, unknown outputs after reset (`ctrl_failures`, `ctrl_unknowns`) | 0 | 0, 0 | | | RTL in Icarus |
+| Failures of `ctrl` switching the Verilog-A model's range through d_cosim (`ctrl_model`) | 0 | 0 | | | RTL in Icarus, model |
+| Setup and hold slack after routing, 20 ns clock, 5 % derate, worst of ss -40 C and 100 C at 1.60 V and ff -40 C at 1.95 V (`setup_slack`, `hold_slack`) | at least 0 ns | 7.902, 0.144 | | | stock OpenROAD flow |
+| Routing violations (`route_violations`) | 0 | 0 | | | stock OpenROAD flow |
 
 Three rows of the project's own hold cases of the design review: the replica
 cell's own loop (`pm_replica_loop`, 68.0, 68.9 and 66.8 degrees), its
@@ -145,10 +159,12 @@ transimpedance stage from their block runs (`model_a`, 2.506, 2.495 and
 2.507 V/V against 2.5 within 3 %). The model and its rows are of range 0.
 Range 1's rows hold range 0's limits, with the error taken against
 0.8 V + 10 x input, and its noise row has its own stretch figure.
-Two planted circuit faults must fail their rows: `open_startup` (the
-start-up device's drain left open) fails `startup` (1400 us at tt), and
+Three planted faults must fail their rows: `open_startup` (the
+start-up device's drain left open) fails `startup` (1400 us at tt),
 `rf_unit_short` (one of the ten Rf units left out of `tia`) brings the
-model's A to 2.245 to 2.257 and fails `model_a`. The start-up row takes the
+model's A to 2.245 to 2.257 and fails `model_a`, and `ctrl_lo_early`
+(`lo_off` rising in the same cycle as `hi_on`) fails `ctrl_failures` with 7
+failures. The start-up row takes the
 worst of the bias outputs, Q's M3 current and the M3 drive of P and N.
 The crossing corners (sf and fs at both temperatures, ff at 1.6 V, ss at
 1.98 V, and ss and ff with res and cap swapped) are recorded in
@@ -157,6 +173,20 @@ both ranges: the channel error stays within 1.7 mV in range 0
 and 4.2 mV in range 1, the gain within 2.494 to 2.506 and 9.925 to
 10.003 V/V, and every loop keeps at least 52.8 degrees (the FVF-AB cell on
 `inp` at ss with res and cap swapped).
+
+The range-change and chopped rows run the whole channel with `ctrl` in
+Icarus through ngspice's d_cosim, from a 4 MHz clock with 1 ns edges
+through 1 kOhm, its outputs driving the blocks' own input inverters with
+0.15 ns edges. A range change is timed from the `range_sel` edge, so it
+includes the two synchroniser flops and the 0.5 us between `hi_on` and
+`lo_off`, which the bench reads at 0.50 us in both directions. Every other
+row ties `hi_on`, `lo_off` and `chop` to a rail. The chopped output is
+judged as its mean over whole chop periods, which the next stage's filter
+takes, and its ripple is reported. The stage's offset at `out`
+falls from 0.865 mV sigma parked to 0.023 mV chopped. The flow places and
+routes `ctrl` in 108 cells of sky130_fd_sc_hd, 907 um2 of cell area, which
+draws 4.3 uA at 4 MHz while chopping (ff, -40 C, 1.95 V, from the flow's
+power report with the divider's toggle rates set).
 
 The drawn core has its own configuration, `signoff/gm_core.toml`. Its
 `signoff run` checks DRC in Magic and KLayout, the netgen match against
@@ -175,10 +205,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `signoff/gm_core.toml` and `signoff/puflinear.toml` both end in
 `SIGNOFF PASS`. `signoff/pending` still lists what is measured and unmet
 outside the locked rows, each with its reason: the two noise stretch rows,
-the review aims that are still open (quiescent spread, copy tracking),
-one fault of the sign-off tool (the labels of its table), and the
-chopped transimpedance stage with its logic, which is not built yet.
-`make test` prints that list at its end.
+the review aims that are still open (quiescent spread, copy tracking) and
+one fault of the sign-off tool (the labels of its table). `make test`
+prints that list at its end. On 8 cores `.ci/run` took 18.4 minutes on a
+fresh clone of this tree.
 
 ## Layout
 
