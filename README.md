@@ -207,8 +207,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 outside the locked rows, each with its reason: the two noise stretch rows,
 the review aims that are still open (quiescent spread, copy tracking) and
 one fault of the sign-off tool (the labels of its table). `make test`
-prints that list at its end. On 8 cores `.ci/run` took 18.4 minutes on a
-fresh clone of this tree.
+prints that list at its end. On 8 cores `.ci/run` took 18.4 and 19.1
+minutes in two runs on fresh clones.
 
 ## Layout
 
